@@ -1,0 +1,46 @@
+# tiamesh build and checks. Run from the repository root.
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+LEAVES := tiamesh_osc tiamesh_mirror tiamesh_vbias
+
+.PHONY: all cells wake test tcl-test signoff plots clean
+
+all: cells seq-syn seq-cosim
+
+include rtl/seq.mk
+
+# XSCHEM LEAVES
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/cells $(HOME)/.xschem
+	$(XSCHEM) -o build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# The core is SPICE over its leaves, so its netlist carries the leaves with it.
+build/cells/tiamesh_core.spice: cells/tiamesh_core.spice build/cells/tiamesh_osc.spice build/cells/tiamesh_mirror.spice
+	cat build/cells/tiamesh_osc.spice build/cells/tiamesh_mirror.spice cells/tiamesh_core.spice > $@
+
+cells: build/cells/tiamesh_core.spice build/cells/tiamesh_vbias.spice
+
+# MAIN JOB
+wake: all
+	signoff sim signoff/tiamesh.toml wake --corner tt
+
+# TESTS
+tcl-test:
+	tclsh tests/run_tcl.tcl
+
+signoff: all
+	signoff run signoff/tiamesh.toml
+
+test: tcl-test signoff
+
+plots: all
+	tclsh doc/plots.tcl
+
+clean:
+	rm -rf build

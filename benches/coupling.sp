@@ -1,0 +1,125 @@
+tiamesh coupling testbench
+.include $ROOT/cells/tiamesh_pair.spice
+.include $ROOT/benches/drive.spice
+.param detune=0.01 noise_sigma=0 rtap=1m core_init=0
+
+* SUPPLY AND REFERENCE
+Vcc vcc 0 {vdd}
+xsink iref 0 bench_iref_sink
+
+* ENABLES
+Vbias_src bias_src 0 {vdd}
+Vcore_src core_src 0 pulse({core_init*vdd} {vdd} 100p 50p 50p 100n 200n)
+xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
+
+* DEVICE UNDER TEST
+xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
++ detune={detune} rtap={rtap}
+
+* START-UP NOISE
+* Thermal-level currents start the pair and stop at 1 ns, so that the window measures the
+* deterministic locked phase to 0.001 deg. Left on, they move the zero-detune phase by about
+* 0.001 deg over a 4 ns window. The pair testbench keeps them on throughout.
+Vna_p na_p 0 trrandom(2 0.5p 0 {noise_sigma} 0)
+Vna_n na_n 0 trrandom(2 0.5p 0 {noise_sigma} 0)
+Vnb_p nb_p 0 trrandom(2 0.5p 0 {noise_sigma} 0)
+Vnb_n nb_n 0 trrandom(2 0.5p 0 {noise_sigma} 0)
+Bna_p 0 ca_p I = v(na_p)*(time < 1n)
+Bna_n 0 ca_n I = v(na_n)*(time < 1n)
+Bnb_p 0 cb_p I = v(nb_p)*(time < 1n)
+Bnb_n 0 cb_n I = v(nb_n)*(time < 1n)
+Iprobe_p 0 ca_p dc 0 ac 0
+Idiff ca_n ca_p dc 0 ac 0
+
+* TAP SECTION ALONE
+* Shorted at the tap, a lossless copy of the tap section must read Z0 tan(pi/8) at f0.
+Itap 0 tap_in dc 0 ac 1
+xtap tap_in 0 0 tiamesh_line_section z=30 theta=22.5 w0=7.853981634e11 q=1e12
+
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* thermal level at a collector, tails off
+alter Iprobe_p ac=1
+noise v(ca_p) Iprobe_p lin 1 125e9 125e9
+setplot noise1
+let vn = onoise_spectrum
+ac lin 1 125e9 125e9
+let zc = mag(v(ca_p))
+let sigma = noise1.vn/zc*sqrt(1/(2*0.5e-12))
+let xtap = imag(v(tap_in))
+echo "tap_reactance_ohm = $&xtap"
+echo "z0_tan_ohm = 12.4264069"
+alterparam noise_sigma=$&sigma
+
+* susceptance slope at A's collectors, taps open, core on
+alterparam rtap=1g
+alterparam core_init=1
+reset
+alter Idiff ac=1
+ac lin 3 124e9 126e9
+let ydiff = 1/(v(ca_p)-v(ca_n))
+wrdata admittance.dat ydiff
+alterparam core_init=0
+
+* free-running offsets, taps open
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
+alterparam detune=0.01
+reset
+tran 0.1p 3n 0 0.1p
+let vda = v(ca_p)-v(ca_n)
+let vdb = v(cb_p)-v(cb_n)
+wrdata open_plus.dat vda vdb
+alterparam detune=-0.01
+reset
+tran 0.1p 3n 0 0.1p
+let vda = v(ca_p)-v(ca_n)
+let vdb = v(cb_p)-v(cb_n)
+wrdata open_minus.dat vda vdb
+
+* locked runs
+* Device currents in a transient need savecurrents, which is set only here because it
+* stops the noise analysis.
+option savecurrents
+alterparam rtap=1m
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n) @q.xdut.xcore.xa.xq1.qnpn13g2[ic] @q.xdut.xcore.xa.xq2.qnpn13g2[ic]
+alterparam detune=0.01
+reset
+tran 0.1p 5.2n 0 0.1p
+let vda = v(ca_p)-v(ca_n)
+let vdb = v(cb_p)-v(cb_n)
+let vca = v(ca_p)
+let ica = @q.xdut.xcore.xa.xq1.qnpn13g2[ic]+@q.xdut.xcore.xa.xq2.qnpn13g2[ic]
+wrdata locked_plus.dat vda vdb vca ica
+
+alterparam detune=-0.01
+reset
+tran 0.1p 5.2n 0 0.1p
+let vda = v(ca_p)-v(ca_n)
+let vdb = v(cb_p)-v(cb_n)
+let vca = v(ca_p)
+let ica = @q.xdut.xcore.xa.xq1.qnpn13g2[ic]+@q.xdut.xcore.xa.xq2.qnpn13g2[ic]
+wrdata locked_minus.dat vda vdb vca ica
+
+alterparam detune=0
+reset
+tran 0.1p 5.2n 0 0.1p
+let vda = v(ca_p)-v(ca_n)
+let vdb = v(cb_p)-v(cb_n)
+let vca = v(ca_p)
+let ica = @q.xdut.xcore.xa.xq1.qnpn13g2[ic]+@q.xdut.xcore.xa.xq2.qnpn13g2[ic]
+wrdata locked_zero.dat vda vdb vca ica
+
+* the +1 % run again at half the step
+alterparam detune=0.01
+reset
+tran 0.05p 5.2n 0 0.05p
+let vda = v(ca_p)-v(ca_n)
+let vdb = v(cb_p)-v(cb_n)
+wrdata locked_half.dat vda vdb
+.endc
+.end

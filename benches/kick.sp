@@ -1,0 +1,61 @@
+tiamesh out-of-phase kick testbench
+.include $ROOT/cells/tiamesh_pair.spice
+.include $ROOT/benches/drive.spice
+.param detune=0.005 noise_sigma=0
+
+* SUPPLY AND REFERENCE
+Vcc vcc 0 {vdd}
+xsink iref 0 bench_iref_sink
+
+* ENABLES
+* The bias is on from the operating point; the tails start at 100 ps.
+Vbias_src bias_src 0 {vdd}
+Vcore_src core_src 0 pulse(0 {vdd} 100p 50p 50p 100n 200n)
+xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
+
+* DEVICE UNDER TEST
+xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
++ detune={detune}
+
+* OUT-OF-PHASE KICK
+* Opposite current pulses start A and B in antiphase, well above the noise, as the tails
+* come on. An .ic would not serve because the collectors are shorted to the common node
+* through the line inductors.
+Ika_p 0 ca_p pulse(0 4m 200p 5p 5p 10p 100n)
+Ika_n ca_n 0 pulse(0 4m 200p 5p 5p 10p 100n)
+Ikb_p cb_p 0 pulse(0 4m 200p 5p 5p 10p 100n)
+Ikb_n 0 cb_n pulse(0 4m 200p 5p 5p 10p 100n)
+
+* START-UP NOISE
+* Seeded Gaussian currents at the tank's thermal level, one source a collector.
+Ina_p 0 ca_p dc 0 ac 1 trrandom(2 0.5p 0 {noise_sigma} 0)
+Ina_n 0 ca_n trrandom(2 0.5p 0 {noise_sigma} 0)
+Inb_p 0 cb_p trrandom(2 0.5p 0 {noise_sigma} 0)
+Inb_n 0 cb_n trrandom(2 0.5p 0 {noise_sigma} 0)
+
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* thermal level at a collector, tails off
+noise v(ca_p) Ina_p lin 1 125e9 125e9
+setplot noise1
+let vn = onoise_spectrum
+ac lin 1 125e9 125e9
+let zc = mag(v(ca_p))
+let sigma = noise1.vn/zc*sqrt(1/(2*0.5e-12))
+print noise1.vn zc sigma
+alterparam noise_sigma=$&sigma
+reset
+
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en)
+tran 0.1p 3.5n 0 0.1p
+let vda = v(ca_p)-v(ca_n)
+let vdb = v(cb_p)-v(cb_n)
+let core_en = v(core_en)
+wrdata kick.dat vda vdb core_en
+.endc
+.end

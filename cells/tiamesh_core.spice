@@ -1,0 +1,8 @@
+* tiamesh_core: element A, element B and the bias mirror, mirror-symmetric about the coupling axis
+
+.subckt tiamesh_core VCC VSS IREF bias_en bias_en_n core_en vb pgate
++ ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n
+xa ca_p ca_n fa_p fa_n ea vb VSS tiamesh_osc
+xb cb_p cb_n fb_p fb_n eb vb VSS tiamesh_osc
+xm VCC VSS IREF bias_en bias_en_n core_en ea eb pgate tiamesh_mirror
+.ends tiamesh_core

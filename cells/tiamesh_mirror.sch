@@ -1,0 +1,101 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {REFERENCE INPUT} -340 -560 0 0 0.3 0.3 {}
+T {REFERENCE BRANCH AND BETA HELPER} 160 -560 0 0 0.3 0.3 {}
+T {TAILS} 1000 -560 0 0 0.3 0.3 {}
+T {minimum size, only holds pgate at VCC in power-down} -380 -340 0 0 0.15 0.15 {}
+T {unit device, 100 uA; 0.3 um keeps pgate light} -60 -500 0 0 0.15 0.15 {}
+T {about 20 mV drop at 100 uA, tt} -60 -200 0 0 0.15 0.15 {}
+T {85 um: 212 uA into QR, so 1.7 mA a tail} 240 -500 0 0 0.15 0.15 {}
+T {minimum size, holds the reference node low in power-down} 240 -200 0 0 0.15 0.15 {}
+T {reference instance, same size, current and emitter switch as each tail instance} 240 -50 0 0 0.15 0.15 {}
+T {PMOS follower: the reference node sits one Vbe less a VSG above VSS, about 0.35 V, so QR and the tails share their VCE and the node stays far below VCC at slow_cold} 500 -500 0 0 0.15 0.15 {}
+T {300 uA pull-up on the base line; the follower only sinks} 500 -350 0 0 0.15 0.15 {}
+T {26 x 26 um cmim, about 1 pF: dominant pole of the helper loop} 500 -200 0 0 0.15 0.15 {}
+T {Eight instances an element, each drawn on its own because the kit draws each area separately. core_en opens each emitter on its own NMOS, so the bases stay on the settled base line and the tails start without charging it. The switch's 20 mV also degenerates each instance.} 1000 -520 0 0 0.15 0.15 {}
+T {4 um: about 90 ohm, 20 mV at 212 uA} 1000 -80 0 0 0.15 0.15 {}
+T {rppd 0.5 x 9 um, about 4.7 kohm: with the 16 switch gates it ramps the tails on over about 0.5 ns, so the swing does not overshoot at start-up and peak VCE stays below 1.6 V} 760 -80 0 0 0.15 0.15 {}
+C {iopin.sym} -600 -600 0 0 {name=p1 lab=VCC}
+C {iopin.sym} -600 -570 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -600 -540 0 0 {name=p3 lab=IREF}
+C {ipin.sym} -580 -510 0 0 {name=p4 lab=bias_en}
+C {ipin.sym} -580 -480 0 0 {name=p5 lab=bias_en_n}
+C {ipin.sym} -580 -450 0 0 {name=p6 lab=core_en}
+C {iopin.sym} -600 -390 0 0 {name=p8 lab=tail_a}
+C {iopin.sym} -600 -360 0 0 {name=p9 lab=tail_b}
+C {iopin.sym} -600 -330 0 0 {name=p10 lab=pgate}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -400 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -430 0 1 {name=l1 lab=VCC}
+C {lab_pin.sym} -320 -400 0 0 {name=l2 lab=bias_en}
+C {lab_pin.sym} -280 -370 0 1 {name=l3 lab=pgate}
+C {lab_pin.sym} -280 -400 0 1 {name=l4 lab=VCC}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -400 0 0 {name=MD l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -430 0 1 {name=l5 lab=VCC}
+C {lab_pin.sym} -120 -400 0 0 {name=l6 lab=pgate}
+C {lab_pin.sym} -80 -370 0 1 {name=l7 lab=pgate}
+C {lab_pin.sym} -80 -400 0 1 {name=l8 lab=VCC}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -250 0 0 {name=MSW l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -280 0 1 {name=l9 lab=pgate}
+C {lab_pin.sym} -120 -250 0 0 {name=l10 lab=bias_en_n}
+C {lab_pin.sym} -80 -220 0 1 {name=l11 lab=IREF}
+C {lab_pin.sym} -80 -250 0 1 {name=l12 lab=VCC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MR l=0.3u w=85u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l13 lab=VCC}
+C {lab_pin.sym} 180 -400 0 0 {name=l14 lab=pgate}
+C {lab_pin.sym} 220 -370 0 1 {name=l15 lab=ref}
+C {lab_pin.sym} 220 -400 0 1 {name=l16 lab=VCC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -280 0 1 {name=l17 lab=ref}
+C {lab_pin.sym} 180 -250 0 0 {name=l18 lab=bias_en_n}
+C {lab_pin.sym} 220 -220 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 220 -250 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 -100 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 -130 0 1 {name=l21 lab=ref}
+C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=base}
+C {lab_pin.sym} 220 -70 0 1 {name=l23 lab=ref_emitter}
+C {lab_pin.sym} 220 -100 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=MSR l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -10 0 1 {name=l25 lab=ref_emitter}
+C {lab_pin.sym} 180 20 0 0 {name=l26 lab=bias_en}
+C {lab_pin.sym} 220 50 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 220 20 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -400 0 0 {name=MF l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -430 0 1 {name=l29 lab=base}
+C {lab_pin.sym} 540 -400 0 0 {name=l30 lab=ref}
+C {lab_pin.sym} 580 -370 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 580 -400 0 1 {name=l32 lab=base}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -280 0 0 {name=MPB l=0.3u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -310 0 1 {name=l33 lab=VCC}
+C {lab_pin.sym} 540 -280 0 0 {name=l34 lab=pgate}
+C {lab_pin.sym} 580 -250 0 1 {name=l35 lab=base}
+C {lab_pin.sym} 580 -280 0 1 {name=l36 lab=VCC}
+C {sg13g2_pr/cap_cmim.sym} 560 -130 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 560 -160 0 1 {name=l37 lab=ref}
+C {lab_pin.sym} 560 -100 0 1 {name=l38 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1000 -300 0 0 {name=QA[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 -330 0 1 {name=l39 lab=tail_a}
+C {lab_pin.sym} 980 -300 0 0 {name=l40 lab=base}
+C {lab_pin.sym} 1020 -270 0 1 {name=l41 lab=emitter_a[7:0]}
+C {lab_pin.sym} 1020 -300 0 1 {name=l42 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -180 0 0 {name=MSA[7:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -210 0 1 {name=l43 lab=emitter_a[7:0]}
+C {lab_pin.sym} 980 -180 0 0 {name=l44 lab=core_gate}
+C {lab_pin.sym} 1020 -150 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 1020 -180 0 1 {name=l46 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1300 -300 0 0 {name=QB[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 -330 0 1 {name=l47 lab=tail_b}
+C {lab_pin.sym} 1280 -300 0 0 {name=l48 lab=base}
+C {lab_pin.sym} 1320 -270 0 1 {name=l49 lab=emitter_b[7:0]}
+C {lab_pin.sym} 1320 -300 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=MSB[7:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -210 0 1 {name=l51 lab=emitter_b[7:0]}
+C {lab_pin.sym} 1280 -180 0 0 {name=l52 lab=core_gate}
+C {lab_pin.sym} 1320 -150 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 1320 -180 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 -180 0 0 {name=RG w=0.5e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -210 0 1 {name=l55 lab=core_en}
+C {lab_pin.sym} 800 -150 0 1 {name=l56 lab=core_gate}

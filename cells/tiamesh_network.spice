@@ -1,0 +1,58 @@
+* tiamesh_network: lumped model of the branched resonators, coupling taps and feedback lines
+
+* LINE SECTION
+* One pi section that matches a line of impedance z and length theta (degrees) exactly at w0.
+* The loss is a shunt conductance setting Q at w0. It is coupled through a large capacitor
+* so that it draws no bias current and leaves no DC drop on the line.
+.subckt tiamesh_line_section a b ref z=30 theta=22.5 w0=7.854e11 q=10 scale=1
+.param tanhalf = {tan(theta*3.14159265358979/360)}
+L1 a b {scale*z*sin(theta*3.14159265358979/180)/w0}
+C1 a ref {scale*tanhalf/(w0*z)}
+C2 b ref {scale*tanhalf/(w0*z)}
+R1 a lossa {q*z/tanhalf}
+C3 lossa ref 10p
+R2 b lossb {q*z/tanhalf}
+C4 lossb ref 10p
+.ends tiamesh_line_section
+
+* ONE HALF OF AN ELEMENT
+* Collector line: a quarter wave from the collector to the common node. The first section
+* ends at the coupling tap and is exactly pi/8 at f0. The three sections beyond it are
+* lengthened by theta_beyond to bring f0 back to 125 GHz with the core's capacitance and
+* the feedback line's inductive load in place.
+* Feedback line: the emitter slot TL1' and the base line TL2 in series from the collector to
+* the core's DC block, the standard self-feeding path of the reference paper, Section III-A.
+.subckt tiamesh_half col tap cm fb vss z0=30 zf=145 phi_slot=5 phi_base=71.5
++ theta_beyond=22.5 w0=7.854e11 q=10 scale=1
+Xtap col tap vss tiamesh_line_section z={z0} theta=22.5 w0={w0} q={q} scale={scale}
+Xl2 tap l2 vss tiamesh_line_section z={z0} theta={theta_beyond} w0={w0} q={q} scale={scale}
+Xl3 l2 l3 vss tiamesh_line_section z={z0} theta={theta_beyond} w0={w0} q={q} scale={scale}
+Xl4 l3 cm vss tiamesh_line_section z={z0} theta={theta_beyond} w0={w0} q={q} scale={scale}
+Xslot col s1 vss tiamesh_line_section z={zf} theta={phi_slot} w0={w0} q={q} scale={scale}
+Xb1 s1 b1 vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale={scale}
+Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale={scale}
+.ends tiamesh_half
+
+* NETWORK
+* Element B's lines are scaled by 1/(1 + detune/k_detune), so B's free-running frequency sits
+* detune above A's. k_detune corrects for the core capacitance that the scaling cannot reach.
+* The taps of A+ and B+ are joined, and so are those of A- and B-, through rtap. The coupling
+* testbench raises rtap to open the taps.
+.subckt tiamesh_network ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm vss tap_p tap_n
++ detune=0.005 k_detune=0.85 rtap=1m z0=30 zf=155 phi_slot=5 phi_base=68.3 theta_beyond=21.5
++ f0=125e9 q=10
+.param w0 = {2*3.14159265358979*f0}
+.param scale_b = {1/(1 + detune/k_detune)}
+Xap ca_p tap_ap cm fa_p vss tiamesh_half z0={z0} zf={zf} phi_slot={phi_slot} phi_base={phi_base}
++ theta_beyond={theta_beyond} w0={w0} q={q} scale=1
+Xan ca_n tap_an cm fa_n vss tiamesh_half z0={z0} zf={zf} phi_slot={phi_slot} phi_base={phi_base}
++ theta_beyond={theta_beyond} w0={w0} q={q} scale=1
+Xbp cb_p tap_bp cm fb_p vss tiamesh_half z0={z0} zf={zf} phi_slot={phi_slot} phi_base={phi_base}
++ theta_beyond={theta_beyond} w0={w0} q={q} scale={scale_b}
+Xbn cb_n tap_bn cm fb_n vss tiamesh_half z0={z0} zf={zf} phi_slot={phi_slot} phi_base={phi_base}
++ theta_beyond={theta_beyond} w0={w0} q={q} scale={scale_b}
+Rtap_ap tap_ap tap_p {rtap}
+Rtap_bp tap_bp tap_p {rtap}
+Rtap_an tap_an tap_n {rtap}
+Rtap_bn tap_bn tap_n {rtap}
+.ends tiamesh_network

@@ -1,0 +1,14 @@
+* tiamesh_pair: the core, the base-bias generator and the lumped network
+
+.include $ROOT/cells/tiamesh_network.spice
+
+.subckt tiamesh_pair VCC VSS IREF bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n
++ detune=0.005 rtap=1m
+xcore VCC VSS IREF bias_en bias_en_n core_en vb pgate ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n
++ tiamesh_core
+xvbias VCC VSS pgate vb tiamesh_vbias
+xnet ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm VSS tap_p tap_n tiamesh_network detune={detune} rtap={rtap}
+
+* common node feed, 2.2 squares of rsil: about 16 ohm, 55 mV at both tails, which is peak-VCE margin
+xfeed VCC cm VSS rsil w=10u l=22u
+.ends tiamesh_pair

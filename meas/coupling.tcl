@@ -1,0 +1,144 @@
+#!/usr/bin/env tclsh
+lappend auto_path [file dirname [file normalize [info script]]]
+package require oscmeas
+
+# The closed form is judged only when the bench resolves it. Both the zero-detune floor and
+# the change at half the time step must stay below this, and the floor below a tenth of the
+# prediction, or the ratio gets no value.
+set resolution_deg 0.001
+set set_detune 0.01
+set tap_angle [expr {acos(-1) / 8.0}]
+
+proc usage {} {
+    error "usage: coupling.tcl FOLDER --z0 OHM ?--window-ns W?"
+}
+
+proc Waves {folder name} {
+    return [oscmeas::read [file join $folder $name]]
+}
+
+proc LockedPhase {waves t0 t1} {
+    set time [oscmeas::column $waves time]
+    set pair [oscmeas::pair $time [oscmeas::column $waves vda] [oscmeas::column $waves vdb] $t0 $t1]
+    return [dict get $pair phase_deg]
+}
+
+proc FreeOffset {waves width} {
+    set time [oscmeas::column $waves time]
+    lassign [oscmeas::final_window $time $width] t0 t1
+    set a [oscmeas::tone $time [oscmeas::column $waves vda] $t0 $t1]
+    set b [oscmeas::tone $time [oscmeas::column $waves vdb] $t0 $t1]
+    return [expr {([dict get $b freq] - [dict get $a freq]) / [dict get $a freq]}]
+}
+
+# Slope of Im(Ydiff) against angular frequency from the three-point AC file.
+proc SusceptanceSlope {path} {
+    if {![file readable $path]} {
+        error "no admittance file $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]] \
+                || ![string is double -strict [lindex $line 2]]} {
+            error "bad line in $path: $line"
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < 2} {
+        error "too few points in $path"
+    }
+    lassign [lindex $rows 0] f0 - b0
+    lassign [lindex $rows end] f1 - b1
+    return [expr {($b1 - $b0) / (2.0 * acos(-1) * ($f1 - $f0))}]
+}
+
+proc Predicted {offset q z0 rtank} {
+    global tap_angle
+    set strength [expr {$q * $z0 * $z0 * pow(tan($tap_angle), 2) / ($rtank * $rtank)}]
+    return [expr {2.0 * atan($offset * $strength) * 180.0 / acos(-1)}]
+}
+
+proc main {argv} {
+    global resolution_deg set_detune
+    set folder [lindex $argv 0]
+    set z0 {}
+    set window 4.0
+    foreach {key value} [lrange $argv 1 end] {
+        switch -- $key {
+            --z0 {set z0 $value}
+            --window-ns {set window $value}
+            default usage
+        }
+    }
+    if {$folder eq "" || ![string is double -strict $z0]} usage
+
+    set figures [dict create z0_ohm $z0]
+    set problems {}
+
+    # free-running offsets, taps open
+    set plus [FreeOffset [Waves $folder open_plus.dat] 1.5]
+    set minus [FreeOffset [Waves $folder open_minus.dat] 1.5]
+    dict set figures offset_plus_pct [expr {100.0 * $plus}]
+    dict set figures offset_minus_pct [expr {100.0 * $minus}]
+    dict set figures offset_ratio [expr {($plus - $minus) / (2.0 * $set_detune)}]
+
+    # tank at one collector, zero detune
+    set zero [Waves $folder locked_zero.dat]
+    set time [oscmeas::column $zero time]
+    lassign [oscmeas::final_window $time $window] t0 t1
+    set tone [oscmeas::tone $time [oscmeas::column $zero vca] $t0 $t1]
+    set f0 [dict get $tone freq]
+    set delivered [expr {-[oscmeas::power $time [oscmeas::column $zero vca] [oscmeas::column $zero ica] $f0 $t0 $t1]}]
+    if {!($delivered > 0)} {
+        error "the HBT delivers no fundamental power at the collector"
+    }
+    set rtank [expr {pow([dict get $tone amplitude], 2) / (2.0 * $delivered)}]
+    set q [expr {2.0 * acos(-1) * $f0 * [SusceptanceSlope [file join $folder admittance.dat]] * $rtank}]
+    dict set figures rtank_ohm $rtank
+    dict set figures q_loaded $q
+    dict set figures z0_rtank_sq [expr {pow($z0 / $rtank, 2)}]
+
+    # locked phase, differenced
+    set phase_plus [LockedPhase [Waves $folder locked_plus.dat] $t0 $t1]
+    set phase_minus [LockedPhase [Waves $folder locked_minus.dat] $t0 $t1]
+    set floor [expr {abs([LockedPhase $zero $t0 $t1])}]
+    set step [expr {abs([LockedPhase [Waves $folder locked_half.dat] $t0 $t1] - $phase_plus)}]
+    set measured [expr {($phase_plus - $phase_minus) / 2.0}]
+    set predicted [expr {([Predicted $plus $q $z0 $rtank] - [Predicted $minus $q $z0 $rtank]) / 2.0}]
+    dict set figures phase_plus_deg $phase_plus
+    dict set figures phase_minus_deg $phase_minus
+    dict set figures phase_measured_deg $measured
+    dict set figures phase_predicted_deg $predicted
+    dict set figures floor_deg $floor
+    dict set figures step_error_deg $step
+
+    if {$floor > $resolution_deg} {
+        lappend problems "zero-detune floor [format %.2g $floor] deg is above $resolution_deg deg"
+    }
+    if {$floor > 0.1 * abs($predicted)} {
+        lappend problems "zero-detune floor [format %.2g $floor] deg is above a tenth of the prediction"
+    }
+    if {$step > $resolution_deg} {
+        lappend problems "half-step run moves the phase by [format %.2g $step] deg"
+    }
+    if {[llength $problems] == 0} {
+        dict set figures closed_form_ratio [expr {$measured / $predicted}]
+    }
+    return [list $figures $problems]
+}
+
+if {[catch {main $argv} result]} {
+    puts stderr "coupling.tcl: $result"
+    exit 1
+}
+lassign $result figures problems
+dict for {name value} $figures {
+    puts "$name = [format %.9g $value]"
+}
+foreach problem $problems {
+    puts stderr "coupling.tcl: no closed-form ratio: $problem"
+}
+exit [expr {[llength $problems] > 0}]

@@ -1,0 +1,55 @@
+# Design notes
+
+Each entry is a failure met while building tiamesh, with its cause and the fix. Figures are from
+the schematic unless an entry says otherwise.
+
+## Feedback line from emitter to base gave no negative resistance
+
+The first element put the feedback line between the emitter and the base, both returned to the
+odd-mode virtual ground, with the tail on the line's midpoint. An AC run of the collector
+admittance at 125 GHz gave a positive conductance (1 to 2 mS) for every emitter-line length from
+2 to 20 degrees and every base-line length from 10 to 120 degrees, and a transient did not start.
+The cause is that nothing carries the collector swing back to the base except C_mu. We moved to
+the standard self-feeding path of the reference paper (High-Power Radiation at 1 THz in Silicon,
+Section III-A, Fig. 6): the emitter slot line and the base line in series from the collector to
+the base, with the emitter on the element's shared tail node.
+
+## Equation (3) has no solution at 125 GHz with a 40 ohm line
+
+With the core HBT's Y parameters at 125 GHz the arcsin argument of equation (3) was 1.8 to 3.5
+for 40 to 80 ohm, because the paper's sizing belongs to 250 GHz, near fmax. Solving the real and
+the imaginary part of A = cos(phi) + jZ(y11 + A y12) sin(phi) together for |A| = 2.2 gives the
+line impedance and length at once: 155 ohm and 73.3 degrees at 1.2 mA a side. In a transient this
+line gave 0.82 V of swing where a 60 ohm, 105 degree line gave 0.51 V at the same tail current.
+
+## Shunt loss conductance drew bias current
+
+The first lumped line tied each loss conductance straight to ground. At 1.45 V on the collector
+lines that drew about 17 mA from the common node. Each conductance now sits behind a 10 pF
+capacitor, so it sets Q = 10 at f0 and draws no bias current.
+
+## Swing twice the budget at 2.65 mA
+
+With the phase condition met, the swing follows the tail current steeply: 0.53 V at 1.4 mA a tail,
+0.78 V at 1.9 mA and 1.1 V at 2.65 mA. At 1.1 V the collector peak would take VCE past 1.6 V.
+The tails were set near 1.6 mA for about 0.65 V.
+
+## Element common mode near 100 GHz
+
+The review of the changed element showed by hand that the 145 ohm line with about 10 fF on the
+shared emitter gives a growing pole near 100 GHz in the mode where A's collectors move against
+B's. A prototype with an ideal tail (no emitter capacitance) could not show it. A 25 ohm rsil and
+0.29 pF cap_cmim snubber from each shared emitter to VSS damps it and leaves the wanted mode alone,
+because the emitter is a virtual ground there.
+
+## ngspice noise analysis in the testbenches
+
+`noise` needs an input source that has an AC value, and a one-point sweep returns
+onoise_spectrum as a scalar that cannot be indexed. Either error left noise_sigma unset, and the
+pair then started from numerical noise only. The testbenches give the first collector noise
+source `ac 1` and read the scalar.
+
+## ngspice control variables in file names
+
+`wrdata locked_$run.dat` wrote a file named `locked_` because ngspice took `run.dat` as the
+variable name. The coupling testbench names each file outright.

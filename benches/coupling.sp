@@ -17,17 +17,13 @@ xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tia
 + detune={detune} rtap={rtap}
 
 * START-UP NOISE
-* Thermal-level currents start the pair and stop at 1 ns, so that the window measures the
-* deterministic locked phase to 0.001 deg. Left on, they move the zero-detune phase by about
-* 0.001 deg over a 4 ns window. The pair testbench keeps them on throughout.
-Vna_p na_p 0 trrandom(2 0.5p 0 {noise_sigma} 0)
-Vna_n na_n 0 trrandom(2 0.5p 0 {noise_sigma} 0)
-Vnb_p nb_p 0 trrandom(2 0.5p 0 {noise_sigma} 0)
-Vnb_n nb_n 0 trrandom(2 0.5p 0 {noise_sigma} 0)
-Bna_p 0 ca_p I = v(na_p)*(time < 1n)
-Bna_n 0 ca_n I = v(na_n)*(time < 1n)
-Bnb_p 0 cb_p I = v(nb_p)*(time < 1n)
-Bnb_n 0 cb_n I = v(nb_n)*(time < 1n)
+* Thermal-level currents at every collector for the whole run, as in the pair testbench.
+* Each run repeats the same seeded sequence, so the noise largely cancels in the difference
+* of the +1 % and -1 % runs. The zero-detune run shows what is left.
+Ina_p 0 ca_p trrandom(2 0.5p 0 {noise_sigma} 0)
+Ina_n 0 ca_n trrandom(2 0.5p 0 {noise_sigma} 0)
+Inb_p 0 cb_p trrandom(2 0.5p 0 {noise_sigma} 0)
+Inb_n 0 cb_n trrandom(2 0.5p 0 {noise_sigma} 0)
 Iprobe_p 0 ca_p dc 0 ac 0
 Idiff ca_n ca_p dc 0 ac 0
 

@@ -2,7 +2,7 @@ tiamesh wake-up testbench
 .include $ROOT/build/seq/tiamesh_seq_cosim.spice
 .include $ROOT/cells/tiamesh.spice
 .include $ROOT/benches/drive.spice
-.param noise_sigma=0
+.param noise_sigma=16.5u
 
 * SUPPLIES AND REFERENCE
 Vcc vcc 0 {vdd}
@@ -22,8 +22,10 @@ Cready ready 0 10f
 
 * START-UP NOISE
 * Thermal-level currents at each collector, from 30 ns on. core_en cannot rise before two
-* clock periods after PD falls, and quiet steps before then keep the run short.
-Ina_p 0 xdut.ca_p dc 0 ac 1 trrandom(2 0.5p 30n {noise_sigma} 0)
+* clock periods after PD falls, and quiet steps before then keep the run short. The level is
+* the pair testbench's .noise result at tt. This deck runs no analysis but the transient,
+* because the co-simulated RTL can run only once in an ngspice session.
+Ina_p 0 xdut.ca_p trrandom(2 0.5p 30n {noise_sigma} 0)
 Ina_n 0 xdut.ca_n trrandom(2 0.5p 30n {noise_sigma} 0)
 Inb_p 0 xdut.cb_p trrandom(2 0.5p 30n {noise_sigma} 0)
 Inb_n 0 xdut.cb_n trrandom(2 0.5p 30n {noise_sigma} 0)
@@ -35,20 +37,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* thermal level at a collector, macro powered down
-noise v(xdut.ca_p) Ina_p lin 1 125e9 125e9
-setplot noise1
-let vn = onoise_spectrum
-ac lin 1 125e9 125e9
-let zc = mag(v(xdut.ca_p))
-let sigma = noise1.vn/zc*sqrt(1/(2*0.5e-12))
-print noise1.vn zc sigma
-alter Ina_p ac=0
-alterparam noise_sigma=$&sigma
-reset
-
 save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(pd) v(ready) v(vcc) v(vdd) i(vcc) i(vdd)
-tran 1p 50.4n 0 0.2p
+tran 1p 43n
 let vda = v(xdut.ca_p)-v(xdut.ca_n)
 let vdb = v(xdut.cb_p)-v(xdut.cb_n)
 let pd = v(pd)

@@ -17,20 +17,31 @@ xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tia
 + detune={detune} rtap={rtap}
 
 * START-UP NOISE
-* Thermal-level currents at every collector for the whole run, as in the pair testbench.
-* Each run repeats the same seeded sequence, so the noise largely cancels in the difference
-* of the +1 % and -1 % runs. The zero-detune run shows what is left.
-Ina_p 0 ca_p trrandom(2 0.5p 0 {noise_sigma} 0)
-Ina_n 0 ca_n trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_p 0 cb_p trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_n 0 cb_n trrandom(2 0.5p 0 {noise_sigma} 0)
+* Thermal-level currents start the pair and are switched off at 1 ns, so that the window
+* measures the deterministic locked phase to 0.001 deg. Left on, they move the zero-detune
+* phase by about 0.0016 deg over the 4 ns window. The pair testbench keeps them on throughout.
+* An ideal switch serves because a behavioural source gated in time stalled the transient.
+Ina_p 0 na_p trrandom(2 0.5p 0 {noise_sigma} 0)
+Ina_n 0 na_n trrandom(2 0.5p 0 {noise_sigma} 0)
+Inb_p 0 nb_p trrandom(2 0.5p 0 {noise_sigma} 0)
+Inb_n 0 nb_n trrandom(2 0.5p 0 {noise_sigma} 0)
+Rna_p na_p 0 10k
+Rna_n na_n 0 10k
+Rnb_p nb_p 0 10k
+Rnb_n nb_n 0 10k
+Vgate gate 0 pwl(0 1 1n 1 1.05n 0)
+Sna_p na_p ca_p gate 0 noise_switch
+Sna_n na_n ca_n gate 0 noise_switch
+Snb_p nb_p cb_p gate 0 noise_switch
+Snb_n nb_n cb_n gate 0 noise_switch
+.model noise_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 Iprobe_p 0 ca_p dc 0 ac 0
 Idiff ca_n ca_p dc 0 ac 0
 
 * TAP SECTION ALONE
 * Shorted at the tap, a lossless copy of the tap section must read Z0 tan(pi/8) at f0.
 Itap 0 tap_in dc 0 ac 1
-xtap tap_in 0 0 tiamesh_line_section z=30 theta=22.5 w0=7.853981634e11 q=1e12
+xtap tap_in 0 0 tiamesh_line_section z=30 theta=22.5 w0=7.853981634e11 q=1e6
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
@@ -78,13 +89,13 @@ let vdb = v(cb_p)-v(cb_n)
 wrdata open_minus.dat vda vdb
 
 * locked runs
-* Device currents in a transient need savecurrents, which is set only here because it
-* stops the noise analysis.
-option savecurrents
+* Device currents in a transient need savecurrents, set after each reset (which drops it) and
+* ahead of the save list, and not in .options, where it stops the noise analysis.
 alterparam rtap=1m
-save v(ca_p) v(ca_n) v(cb_p) v(cb_n) @q.xdut.xcore.xa.xq1.qnpn13g2[ic] @q.xdut.xcore.xa.xq2.qnpn13g2[ic]
 alterparam detune=0.01
 reset
+option savecurrents
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n) @q.xdut.xcore.xa.xq1.qnpn13g2[ic] @q.xdut.xcore.xa.xq2.qnpn13g2[ic]
 tran 0.1p 5.2n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
@@ -94,6 +105,8 @@ wrdata locked_plus.dat vda vdb vca ica
 
 alterparam detune=-0.01
 reset
+option savecurrents
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n) @q.xdut.xcore.xa.xq1.qnpn13g2[ic] @q.xdut.xcore.xa.xq2.qnpn13g2[ic]
 tran 0.1p 5.2n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
@@ -103,6 +116,8 @@ wrdata locked_minus.dat vda vdb vca ica
 
 alterparam detune=0
 reset
+option savecurrents
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n) @q.xdut.xcore.xa.xq1.qnpn13g2[ic] @q.xdut.xcore.xa.xq2.qnpn13g2[ic]
 tran 0.1p 5.2n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
@@ -113,6 +128,7 @@ wrdata locked_zero.dat vda vdb vca ica
 * the +1 % run again at half the step
 alterparam detune=0.01
 reset
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
 tran 0.05p 5.2n 0 0.05p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)

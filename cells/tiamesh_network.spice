@@ -39,7 +39,7 @@ Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale
 * The taps of A+ and B+ are joined, and so are those of A- and B-, through rtap. The coupling
 * testbench raises rtap to open the taps.
 .subckt tiamesh_network ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm vss tap_p tap_n
-+ detune=0.005 k_detune=0.85 rtap=1m z0=30 zf=155 phi_slot=5 phi_base=68.3 theta_beyond=21.5
++ detune=0.005 k_detune=0.73 rtap=1m z0=30 zf=155 phi_slot=5 phi_base=68.3 theta_beyond=21.5
 + f0=125e9 q=10
 .param w0 = {2*3.14159265358979*f0}
 .param scale_b = {1/(1 + detune/k_detune)}

@@ -39,11 +39,18 @@ proc SusceptanceSlope {path} {
     set handle [open $path]
     set lines [split [string trim [read $handle]] \n]
     close $handle
+    if {[lindex $lines 0 0] ne "frequency"} {
+        error "no frequency header in $path"
+    }
     set rows {}
     foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]] \
-                || ![string is double -strict [lindex $line 2]]} {
+        if {[llength $line] != 3} {
             error "bad line in $path: $line"
+        }
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                error "bad number in $path: $line"
+            }
         }
         lappend rows $line
     }
@@ -138,7 +145,7 @@ lassign $result figures problems
 dict for {name value} $figures {
     puts "$name = [format %.9g $value]"
 }
+# The other figures stand without the ratio, whose row then has no value and fails.
 foreach problem $problems {
     puts stderr "coupling.tcl: no closed-form ratio: $problem"
 }
-exit [expr {[llength $problems] > 0}]

@@ -4,8 +4,12 @@ package require oscmeas
 
 set port_ohm 50.0
 
+# Below this the single-bin DFT reads the fundamental's leakage, about -88 dBm at 40 points a
+# cycle, rather than a second harmonic.
+set floor_dbm -80.0
+
 proc main {argv} {
-    global port_ohm
+    global port_ohm floor_dbm
     lassign [oscmeas::arguments harmonic.tcl $argv] path window cycles
     set waves [oscmeas::read $path]
     set time [oscmeas::column $waves time]
@@ -20,7 +24,11 @@ proc main {argv} {
     if {!($power > 0)} {
         error "no second-harmonic power at the port"
     }
-    return [dict create p2_dbm [expr {10.0 * log10($power / 1e-3)}] f2_ghz [expr {$f2 / 1e9}]]
+    set dbm [expr {10.0 * log10($power / 1e-3)}]
+    if {$dbm < $floor_dbm} {
+        error "second harmonic at [format %.1f $dbm] dBm is below the $floor_dbm dBm floor"
+    }
+    return [dict create p2_dbm $dbm f2_ghz [expr {$f2 / 1e9}]]
 }
 
 if {[catch {main $argv} figures]} {

@@ -22,6 +22,9 @@ proc main {argv} {
     set time [oscmeas::column $waves time]
     set released [FallTime $time [oscmeas::column $waves pd]]
     set ready [oscmeas::enable_time $time [oscmeas::column $waves ready]]
+    if {$ready <= $released} {
+        error "READY rises before PD falls"
+    }
     set t1 [expr {$ready + $after_ready_ns * 1e-9}]
     if {$t1 > [lindex $time end]} {
         error "the run ends less than $after_ready_ns ns after READY"

@@ -53,3 +53,54 @@ source `ac 1` and read the scalar.
 
 `wrdata locked_$run.dat` wrote a file named `locked_` because ngspice took `run.dat` as the
 variable name. The coupling testbench names each file outright.
+
+## NMOS beta helper starved the mirror at slow_cold
+
+With an sg13_lv NMOS follower the mirror's reference node sat at Vbe plus the follower's VGS
+with body effect, 0.02 V below VCC at slow_cold. The mirror starved (0.64 mA instead of 2.4 mA
+a tail) and the overshoot figure read 24 %. A five times wider follower at 1 uA still left only
+0.11 V. The helper is now a PMOS follower from the reference node to the base line with a
+300 uA pull-up, and a 1 pF cmim on the reference node. The node sits near 0.32 V, so the
+reference HBT and the tails share their VCE.
+
+## Tail base line overshoot became a swing overshoot
+
+When core_en closed a transmission gate from the helper onto the tails' base line, the line
+overshot by 50 mV and the tail current briefly reached about six times its final value. The
+swing overshot to 1.5 V differential against 0.53 V settled, and peak VCE reached 1.8 to 1.9 V
+during start-up. Smaller DC blocks, a faster base feed, a smaller snubber and a frozen VB each
+left it in place. The tails' bases now stay on the settled base line, core_en opens an NMOS in
+each tail emitter, and a 4.7 kohm rppd in the switch gates ramps the tails on over about
+0.5 ns. Peak VCE at fast_hot process, 1.6 V and -20 C fell from 1.78 V to 1.58 V, and a 16 ohm
+common-node feed took off another 30 mV.
+
+## Operating point failed at slow process, 85 C, 1.6 V
+
+The initial operating point of the pair did not converge there (timestep too small in an HBT,
+after "temperature limiting function received NaN"). `rshunt=1e12` in every testbench's
+options lets it converge. The shunts are far above every node impedance in the macro.
+
+## Co-simulated RTL runs once a session
+
+The wake testbench first sized its noise with .noise and .ac. Each analysis started the
+Icarus model, and the transient then printed "This VVP simulation has already run and can not
+be reused", with no inputs or outputs on the sequencer. The wake testbench now runs only its
+transient and takes its noise level from the pair testbench's .noise result.
+
+## Time-gated noise stalled the coupling transient
+
+Gating the start-up noise with a behavioural current source (noise times `time < 1n`) stopped
+every transient at the 100 ps tail enable with "timestep too small" in the reference HBT. An
+ideal switch in the testbench, opening at 1 ns, gates the same seeded sources without trouble.
+
+## Device currents and reset
+
+`@q...[ic]` in a transient needs `savecurrents`. In `.options` it stopped the noise analysis,
+and set once in the control block it was dropped by the next `reset`, so the collector current
+stayed at its operating-point value and Rtank read 7.6e10 ohm. The coupling testbench sets it
+after each reset.
+
+## Detune correction
+
+With k_detune = 0.85 the realised free-running offset was 0.86 of the set detune (0.895 % and
+-0.823 % for +-1 %). k_detune is now 0.73.

@@ -1,0 +1,82 @@
+# tiamesh
+
+tiamesh is a hard macro for an IHP SG13G2 sub-THz imaging chip. Two self-feeding npn13G2
+oscillators (element A and element B) run near 125 GHz and are locked in phase through a
+branched-resonator network. A power-down pin and a small sequencer give a defined wake-up to a
+READY flag.
+
+The coupling follows High-Power Radiation at 1 THz in Silicon (Sections III and IV and the
+Appendix). Each element's quarter-wave collector lines are joined to the other element's at
+pi/8 from the cores. Only the out-of-phase mode sees that joint, as a short stub of
+Z0 tan(pi/8), so only the in-phase mode oscillates, and a frequency offset between the tanks
+leaves a small phase error.
+
+```
+             VCC                                  VDD
+              |                                    |
+   IREF --> [tiamesh_mirror] --tails--> [tiamesh_osc A]==+        PD  --> [input cell] --+
+              |  pgate              +-> [tiamesh_osc B]==+        CLK --> [input cell] --+
+              v                     |          ||        |                               |
+          [tiamesh_vbias] --VB------+   [tiamesh_network: lines, taps, common node]   [tiamesh_seq]
+                                                 |                                    |  |  |
+                                              rsil feed                      bias_en core_en READY
+   tiamesh_core = osc A + osc B + mirror (drawn block, later)          kit buffers to the analog enables
+```
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VCC | supply | 1.4 to 1.6 V | oscillator and bias supply |
+| VDD | supply | same rail as VCC | sequencer and interface cells |
+| VSS | ground | 0 V | |
+| IREF | input | 100 uA drawn out of the pin | reference current, taken by the chip's NMOS reference |
+| PD | input | CMOS | power-down, active high, asynchronous. PD must be high while VCC and VDD rise, because the sequencer has no power-on reset |
+| CLK | input | CMOS, 100 MHz | reference clock; it may keep running in power-down |
+| READY | output | CMOS | high once both elements oscillate, locked |
+
+When PD falls, bias_en rises at once. Two flip-flops on the gated clock release core_en, which
+starts both tails, and READY rises one clock cycle later. When PD rises, everything is reset
+within a gate delay.
+
+## Results
+
+Every figure below comes from the schematic (xschem and SPICE netlists with junction areas and
+estimated wire loads), simulated in ngspice 45 by the testbench named in the last column. None
+comes from the model or an extracted layout, because neither exists yet. The runs are
+`signoff sim signoff/tiamesh.toml BENCH --corner CORNER`, and the worst over the three corners
+comes from `signoff run signoff/tiamesh.toml`.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up and work on a fresh machine with the tools below:
+
+```
+make wake    # builds everything, then the macro's wake-up at typical, printing its figures
+make test    # builds everything, runs the Tcl tests, then signoff run on signoff/tiamesh.toml
+```
+
+CI runs `bash .ci/run`, which installs its packages and runs `make test`.
+
+## Tools
+
+The project needs ngspice 45, xschem, Icarus Verilog, Verilator, Yosys (with read_slang),
+tclsh 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+installed on the machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS
+is signed off. The run ends SIGNOFF OPEN while anything in `signoff/pending` is not yet met or
+not yet built. `make plots` redraws the PNG files in doc/ from the typical runs and needs
+gnuplot.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/ | xschem leaves (tiamesh_osc, tiamesh_mirror, tiamesh_vbias) and SPICE levels above them |
+| rtl/, syn/ | the sequencer in SystemVerilog, its co-simulation wrapper and its synthesis script |
+| benches/ | ngspice testbenches, one a testbench of signoff/tiamesh.toml |
+| meas/ | the Tcl measurement package and its drivers |
+| tests/ | Tcl tests (`tclsh tests/run_tcl.tcl`) and their inputs |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | design review, design notes, plots |

@@ -43,7 +43,7 @@ Idiff ca_n ca_p dc 0 ac 0
 Itap 0 tap_in dc 0 ac 1
 xtap tap_in 0 0 tiamesh_line_section z=30 theta=22.5 w0=7.853981634e11 q=1e6
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 maxord=2
 .control
 set num_threads=1
 set wr_singlescale
@@ -77,13 +77,13 @@ alterparam core_init=0
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
 alterparam detune=0.01
 reset
-tran 0.1p 3n 0 0.1p
+tran 0.1p 3n 0 0.08p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 wrdata open_plus.dat vda vdb
 alterparam detune=-0.01
 reset
-tran 0.1p 3n 0 0.1p
+tran 0.1p 3n 0 0.08p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 wrdata open_minus.dat vda vdb

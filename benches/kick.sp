@@ -18,13 +18,13 @@ xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tia
 + detune={detune}
 
 * OUT-OF-PHASE KICK
-* Opposite current pulses start A and B in antiphase, well above the noise, as the tails
-* come on. An .ic would not serve because the collectors are shorted to the common node
-* through the line inductors.
-Ika_p 0 ca_p pulse(0 4m 200p 5p 5p 10p 100n)
-Ika_n ca_n 0 pulse(0 4m 200p 5p 5p 10p 100n)
-Ikb_p cb_p 0 pulse(0 4m 200p 5p 5p 10p 100n)
-Ikb_n 0 cb_n pulse(0 4m 200p 5p 5p 10p 100n)
+* Opposite current pulses start A and B in antiphase, well above the noise, at 600 ps, when
+* the tails are on and the noise-born oscillation is still small. An .ic would not serve
+* because the collectors are shorted to the common node through the line inductors.
+Ika_p 0 ca_p pulse(0 4m 600p 5p 5p 10p 100n)
+Ika_n ca_n 0 pulse(0 4m 600p 5p 5p 10p 100n)
+Ikb_p cb_p 0 pulse(0 4m 600p 5p 5p 10p 100n)
+Ikb_n 0 cb_n pulse(0 4m 600p 5p 5p 10p 100n)
 
 * START-UP NOISE
 * Seeded Gaussian currents at the tank's thermal level, one source a collector.

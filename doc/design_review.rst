@@ -42,7 +42,7 @@ Review of the first plan
      - serious
      - B's lines are scaled by 1/(1 + detune/k), and the realised offset is measured with the
        taps opened.
-     - ``coupling`` offset_ratio
+     - ``coupling`` offset_ratio, held by the row detune_offset of signoff/tiamesh.toml
    * - R5
      - Z0, Rtank, swing and tail current were inconsistent; 12 mA tails would drive over 1 V.
      - serious
@@ -134,14 +134,16 @@ Second review of the plan
      - serious
      - The closed-form ratio gets no value unless the zero-detune floor and the change at half
        the time step both stay below 0.001 deg.
-     - ``coupling`` floor_deg, step_error_deg, closed_form_ratio
+     - ``coupling`` floor_deg and step_error_deg, held by the rows phase_floor and phase_step
+       of signoff/tiamesh.toml, and closed_form_ratio
    * - S3
      - With PD tied low while the supplies rise, the flip-flops can come up with core_en and
        READY high before the bias has settled.
      - serious
      - PD must be high until VCC and VDD are valid. The rule is in the port table and at the
        PD port of the RTL. No power-on reset was added.
-     - none in CI, a ramp at transistor level is in doc/design_notes.md
+     - none in CI. A supply ramp with PD low at transistor level raised READY at 0.52 V of VDD,
+       as the case predicts
 
 Review of the changed oscillator element
 ----------------------------------------
@@ -180,3 +182,30 @@ Review of the changed oscillator element
      - minor
      - Resolved at 1.2 mA: 155 ohm and 73.3 deg.
      - ``pair`` f0_ghz and swing_v
+
+Review of the changed bias mirror
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - With 8 tail instances at the 160 uA that a 65 um reference PMOS gives, each tail carries
+       1.28 mA, and the current-limited swing falls well short of the plan's window.
+     - serious
+     - The reference PMOS is 85 um, so each instance carries about 210 uA and each tail about
+       1.7 mA. The swing was shown at slow_cold before the count was fixed.
+     - ``pair`` swing_v at every corner
+   * - B2
+     - When core_en closes the emitter switches, the base line sags, the reference node winds up
+       by 20 to 30 mV, and the tail current overshoots by 35 to 70 % for about 0.3 ns.
+     - minor
+     - The pull-up is 300 uA, and a 4.7 kohm rppd in the switch gates ramps the tails on over
+       about 0.5 ns.
+     - ``pair`` startup_ns and vce_peak_v

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes doc/wake.png and doc/phase.png from the typical-corner runs of signoff sim.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. meas]
 package require oscmeas
 
@@ -37,29 +36,32 @@ foreach t $time a [oscmeas::column $waves vda] b [oscmeas::column $waves vdb] \
 }
 write_columns [file join $scratch wake.txt] $rows
 
-# PHASE AFTER START-UP AND AFTER THE KICK
-proc phase_trace {path} {
-    set waves [oscmeas::read $path]
-    set time [oscmeas::column $waves time]
-    set a [oscmeas::column $waves vda]
-    set b [oscmeas::column $waves vdb]
-    set rows {}
-    for {set t0 0.6e-9} {$t0 + 0.16e-9 <= [lindex $time end]} {set t0 [expr {$t0 + 0.08e-9}]} {
-        if {[catch {oscmeas::pair $time $a $b $t0 [expr {$t0 + 0.16e-9}] 10} pair]} {
-            continue
-        }
-        lappend rows [list [expr {($t0 + 0.08e-9) * 1e9}] [dict get $pair phase_deg]]
+# LOCKED PHASE AGAINST THE CLOSED FORM
+set handle [open [run_file coupling tt post.log]]
+set figures [dict create]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        dict set figures $name $value
     }
-    return $rows
 }
-write_columns [file join $scratch phase_pair.txt] [phase_trace [run_file pair tt_detune_0.005 pair.dat]]
-write_columns [file join $scratch phase_kick.txt] [phase_trace [run_file kick tt kick.dat]]
+close $handle
+foreach name {offset_plus_pct offset_minus_pct phase_plus_deg phase_minus_deg floor_deg q_loaded rtank_ohm z0_ohm} {
+    if {![dict exists $figures $name]} {
+        error "coupling post.log has no $name"
+    }
+}
+write_columns [file join $scratch phase_measured.txt] [list \
+    [list [dict get $figures offset_minus_pct] [dict get $figures phase_minus_deg]] \
+    [list 0 [dict get $figures floor_deg]] \
+    [list [dict get $figures offset_plus_pct] [dict get $figures phase_plus_deg]]]
+set strength [expr {[dict get $figures q_loaded] * pow([dict get $figures z0_ohm] * tan(acos(-1) / 8.0) / [dict get $figures rtank_ohm], 2)}]
 
 set script [file join $scratch plots.gp]
 set handle [open $script w]
-puts $handle [string map [list @SCRATCH@ $scratch @DOC@ [file join $root doc]] {
+puts $handle [string map [list @SCRATCH@ $scratch @DOC@ [file join $root doc] @STRENGTH@ $strength] {
 set terminal pngcairo size 900,420 font ",10"
 set grid
+set key left top
 set output "@DOC@/wake.png"
 set title "Wake-up at tt, schematic (signoff sim, wake testbench)"
 set xlabel "time (ns)"
@@ -69,12 +71,12 @@ plot "@SCRATCH@/wake.txt" using 1:2 with lines title "element A, differential", 
      "" using 1:3 with lines title "element B, differential", \
      "" using 1:4 with lines lw 2 title "READY"
 set output "@DOC@/phase.png"
-set title "Phase of B against A at tt, schematic (signoff sim, pair at 0.5 % detune and kick)"
+set title "Locked phase of B against A at tt, schematic (signoff sim, coupling testbench)"
+set xlabel "free-running offset of B, taps opened (%)"
 set ylabel "phase (deg)"
-set xrange [*:*]
-set yrange [-2:2]
-plot "@SCRATCH@/phase_pair.txt" using 1:2 with linespoints title "pair, 0.5 % detune", \
-     "@SCRATCH@/phase_kick.txt" using 1:2 with linespoints title "out-of-phase kick"
+set xrange [-1.2:1.2]
+plot 2*atan(x/100*@STRENGTH@)*180/pi with lines title "closed form", \
+     "@SCRATCH@/phase_measured.txt" using 1:2 with points pt 7 ps 1.5 title "transistors"
 }]
 close $handle
 exec gnuplot $script

@@ -47,7 +47,40 @@ comes from the model or an extracted layout, because neither exists yet. The run
 `signoff sim signoff/tiamesh.toml BENCH --corner CORNER`, and the worst over the three corners
 comes from `signoff run signoff/tiamesh.toml`.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Worst at | Testbench |
+|---|---|---|---|---|
+| Lock, phase at +-1 % detune | <= 10 deg | 0.043 deg | fast_hot, -1 % | pair |
+| Locked phase at 0.5 % detune | <= 3 deg (stretch 1 deg) | 0.029 deg | fast_hot | pair |
+| Locked phase, 10 mismatch seeds | <= 3 deg | 0.115 deg | tt, seed 5 | pair |
+| f0 | 110 to 140 GHz | 122.99 to 126.91 GHz | slow_cold | pair |
+| Differential swing, smaller element | >= 0.5 V | 0.600 V (0.697 V at tt) | slow_cold | pair |
+| Core enable to swing within 1 dB | <= 3 ns | 1.00 ns | slow_cold | pair |
+| Peak VCE at 1.6 V, -20 C and 85 C | < 1.6 V | 1.567 V | fast_hot, -20 C | pair |
+| Tail VCE, locked window | >= 0.25 V | 0.332 V | slow_cold | pair |
+| Out-of-phase kick, final phase | <= 10 deg | 0.029 deg | fast_hot | kick |
+| Locked phase over the closed form, +-1 % | 0.7 to 1.3 | -0.89 (missed, pending) | tt | coupling |
+| (Z0/Rtank)^2 | <= 2 | 0.018 (Rtank 221 ohm, Z0 30 ohm, loaded Q 8.7) | tt | coupling |
+| Second harmonic into 50 ohm | printed | -27.5 to -22.8 dBm | | harmonic |
+| Tail overshoot, 5 % IREF step | <= 10 % | below 0.001 % | tt | bias |
+| Swing at READY, typical | >= 0.5 V | 0.709 V | tt | wake |
+| Swing at READY | >= 0.5 V | 0.613 V | slow_cold | wake |
+| Phase at READY, 0.5 % detune | <= 3 deg | 0.018 deg | fast_hot | wake |
+| PD falling to READY | | 22.1 ns | tt | wake |
+| Supply power, locked and ready | <= 50 mW | 7.11 mW | tt | wake |
+| Power-down current, CLK running | <= 10 uA | 4.47 uA | fast_hot | pd |
+
+The coupling testbench's own floor is 1.9e-8 deg at zero detune and its step error 0.0005 deg,
+both under 0.001 deg, so the closed-form comparison is resolved. The sign of the locked phase is
+opposite to the closed form's while the magnitudes agree within 11 %, and the row stays open.
+The design notes give the analysis under "Locked phase against the closed form". The model
+and the drawn core do not exist yet, so their rows and the planted faults stand in
+`signoff/pending`.
+
+The plots are from the typical runs of `signoff sim` (schematic), redrawn by `make plots`:
+
+![Wake-up](doc/wake.png)
+
+![Locked phase](doc/phase.png)
 
 ## Use
 

@@ -104,3 +104,37 @@ after each reset.
 
 With k_detune = 0.85 the realised free-running offset was 0.86 of the set detune (0.895 % and
 -0.823 % for +-1 %). k_detune is now 0.73.
+
+## Locked phase against the closed form: the sign is opposite
+
+The coupling testbench at tt (schematic) measures Rtank = 223 ohm at one collector, a loaded Q of
+8.8 from the susceptance slope with the taps open, and realised free-running offsets of +1.007 %
+and -1.023 % for a set detune of +-1 %. The closed form then predicts a differenced locked phase
+of +0.0319 deg, with the element of higher free-running frequency leading. The pair locks at
+-0.0275 deg (+1 %) and +0.0294 deg (-1 %), so the measured difference is -0.0284 deg. The
+magnitude agrees within 11 %, but the element of higher free-running frequency lags.
+
+The derivation in the reference paper (High-Power Radiation at 1 THz in Silicon, Appendix,
+equations (16) to (22)) balances the power injected through the stub against an amplitude
+difference across a purely resistive Rtank, and needs dA/A0 = k tan(dtheta), with
+k = Rtank/(Z0 tan(pi/8)), near 18 here. Our elements are not a fixed negative resistance: the
+self-feeding HBT's phase moves with its swing, so an amplitude difference 18 times the phase
+difference also shifts each element's phase, and a small amplitude-to-phase coefficient is
+enough to reverse the sign. That coefficient has not been measured yet, so this is the leading
+explanation, not a shown one. The closed_form row stays open with this figure. It is not out of
+reach, because no attempt to measure or reduce the amplitude-to-phase conversion has been made.
+
+## Bias settles in 13 ns, the budget was 8 ns
+
+The bias testbench at tt gives settle_ns = 13 (tail currents and VB within 1 % from bias_en),
+against a budget of 8 ns, and core_en follows bias_en by 12 ns in the wake testbench. There the
+oscillation starts about 5 ns after core_en, and READY still sees 0.71 V of swing. No row is
+missed, but the margin to READY is thin. The reference node's 1 pF compensation cmim and the
+HBTs' self-heating are the slow parts; neither has been changed yet.
+
+## Power-down current with the clock running
+
+With PD high and CLK running at fast_hot, the macro draws 4.5 uA (pd testbench, synthesised
+cells at transistor level), under the 10 uA limit but above the 3 uA budget. Almost all of it
+is the CLK input cell and the clock pin of the gate cell itself, which still switch because
+the clock is gated after them.

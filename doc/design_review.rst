@@ -172,10 +172,10 @@ Review of the changed oscillator element
        taps open and the core on.
      - ``coupling`` q_loaded
    * - E3
-     - The swing budget of 0.52 to 0.56 V was out of date, and peak VCE depends on |A| of 2.2
+     - The swing budget of 0.52 to 0.56 V was out of date, and peak VCE depends on a gain magnitude of 2.2
        or less.
      - minor
-     - Tails lowered to hold the swing near 0.65 V at tt.
+     - Tails set near 1.7 mA, for 0.70 V at tt and 0.60 V at slow_cold.
      - ``pair`` swing_v and vce_peak_v
    * - E4
      - Equation (3) was solved at 1.9 mA, not at the core's bias.

@@ -138,3 +138,13 @@ With PD high and CLK running at fast_hot, the macro draws 4.5 uA (pd testbench, 
 cells at transistor level), under the 10 uA limit but above the 3 uA budget. Almost all of it
 is the CLK input cell and the clock pin of the gate cell itself, which still switch because
 the clock is gated after them.
+
+## Coupling transients stop at fast_hot
+
+At fast_hot the coupling testbench's transients stop with "timestep too small" in a core HBT.
+With a 0.1 ps step limit the second open-tap run stopped at 2.89 ns; with 0.08 ps it passed, and
+a locked run then stopped at 2.0 ns. The same points fail on every run, because the seeded
+noise repeats, and a shortened deck with the same settings ran through, so the failure depends
+on the state that the earlier analyses leave. The pair testbench, which runs the same circuit,
+does not stop at any corner. The coupling_ratio and detune_offset rows have no value at
+fast_hot until this is found.

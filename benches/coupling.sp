@@ -43,7 +43,7 @@ Idiff ca_n ca_p dc 0 ac 0
 Itap 0 tap_in dc 0 ac 1
 xtap tap_in 0 0 tiamesh_line_section z=30 theta=22.5 w0=7.853981634e11 q=1e6
 
-.options method=gear reltol=1e-4 rshunt=1e12 maxord=2
+.options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

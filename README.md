@@ -58,8 +58,8 @@ comes from `signoff run signoff/tiamesh.toml`.
 | Peak VCE at 1.6 V, -20 C and 85 C | < 1.6 V | 1.567 V | fast_hot, -20 C | pair |
 | Tail VCE, locked window | >= 0.25 V | 0.332 V | slow_cold | pair |
 | Out-of-phase kick, final phase | <= 10 deg | 0.029 deg | fast_hot | kick |
-| Locked phase over the closed form, +-1 % | 0.7 to 1.3 | -0.89 (missed, pending) | tt | coupling |
-| (Z0/Rtank)^2 | <= 2 | 0.018 (Rtank 221 ohm, Z0 30 ohm, loaded Q 8.7) | tt | coupling |
+| Locked phase over the closed form, +-1 % | 0.7 to 1.3 | -0.92 (missed, pending) | tt | coupling |
+| (Z0/Rtank)^2 | <= 2 | 0.020 (0.018 at tt, with Rtank 221 ohm, Z0 30 ohm, loaded Q 8.7) | slow_cold | coupling |
 | Second harmonic into 50 ohm | printed | -27.5 to -22.8 dBm | | harmonic |
 | Tail overshoot, 5 % IREF step | <= 10 % | below 0.001 % | tt | bias |
 | Swing at READY, typical | >= 0.5 V | 0.709 V | tt | wake |
@@ -69,9 +69,9 @@ comes from `signoff run signoff/tiamesh.toml`.
 | Supply power, locked and ready | <= 50 mW | 7.11 mW | tt | wake |
 | Power-down current, CLK running | <= 10 uA | 4.47 uA | fast_hot | pd |
 
-The coupling testbench's own floor is 1.9e-8 deg at zero detune and its step error 0.0005 deg,
+The coupling testbench's own floor is 1.3e-8 deg at zero detune and its step error 0.0001 deg,
 both under 0.001 deg, so the closed-form comparison is resolved. The sign of the locked phase is
-opposite to the closed form's while the magnitudes agree within 11 %, and the row stays open.
+opposite to the closed form's while the magnitudes agree within 8 %, and the row stays open.
 The design notes give the analysis under "Locked phase against the closed form". The model
 and the drawn core do not exist yet, so their rows and the planted faults stand in
 `signoff/pending`.

@@ -103,16 +103,20 @@ after each reset.
 ## Detune correction
 
 With k_detune = 0.85 the realised free-running offset was 0.86 of the set detune (0.895 % and
--0.823 % for +-1 %). k_detune is now 0.73.
+-0.823 % for +-1 %). k_detune is now 0.73, which gives 1.005 at tt but 1.15 at slow_cold and 0.52
+at fast_hot, so the detune_offset row is open. Whether the open-tap elements pull each other at
+fast_hot, which would shrink the measured offset, has not been checked.
 
 ## Locked phase against the closed form: the sign is opposite
 
-The coupling testbench at tt (schematic) measures Rtank = 223 ohm at one collector, a loaded Q of
-8.8 from the susceptance slope with the taps open, and realised free-running offsets of +1.007 %
-and -1.023 % for a set detune of +-1 %. The closed form then predicts a differenced locked phase
-of +0.0319 deg, with the element of higher free-running frequency leading. The pair locks at
--0.0275 deg (+1 %) and +0.0294 deg (-1 %), so the measured difference is -0.0284 deg. The
-magnitude agrees within 11 %, but the element of higher free-running frequency lags.
+The coupling testbench at tt (schematic, Gear integration) measured Rtank = 221 ohm at one
+collector, a loaded Q of 8.7 from the susceptance slope with the taps open, and realised
+free-running offsets of +1.007 % and -1.023 % for a set detune of +-1 %. The closed form then
+predicts a differenced locked phase of +0.0319 deg, with the element of higher free-running
+frequency leading. The pair locked at -0.0275 deg (+1 %) and +0.0294 deg (-1 %), so the measured
+difference is -0.0284 deg. The magnitude agrees within 11 %, but the element of higher
+free-running frequency lags. With trapezoidal integration the figures are -0.0289 deg measured
+against +0.0315 deg predicted (ratio -0.92), and at slow_cold -0.0195 deg against +0.0362 deg.
 
 The derivation in the reference paper (High-Power Radiation at 1 THz in Silicon, Appendix,
 equations (16) to (22)) balances the power injected through the stub against an amplitude
@@ -139,12 +143,12 @@ cells at transistor level), under the 10 uA limit but above the 3 uA budget. Alm
 is the CLK input cell and the clock pin of the gate cell itself, which still switch because
 the clock is gated after them.
 
-## Coupling transients stop at fast_hot
+## Coupling transients stopped at fast_hot
 
-At fast_hot the coupling testbench's transients stop with "timestep too small" in a core HBT.
-With a 0.1 ps step limit the second open-tap run stopped at 2.89 ns; with 0.08 ps it passed, and
-a locked run then stopped at 2.0 ns. The same points fail on every run, because the seeded
-noise repeats, and a shortened deck with the same settings ran through, so the failure depends
-on the state that the earlier analyses leave. The pair testbench, which runs the same circuit,
-does not stop at any corner. The coupling_ratio and detune_offset rows have no value at
-fast_hot until this is found.
+At fast_hot the coupling testbench's transients stopped with "timestep too small" in a core HBT.
+With Gear integration and a 0.1 ps step limit the second open-tap run stopped at 2.89 ns; with
+0.08 ps it passed, and a locked run then stopped at 2.0 ns. Second-order Gear did not help. The
+same points failed on every run, because the seeded noise repeats, and a shortened deck with the
+same settings ran through. The pair testbench, which runs the same circuit, never stopped. The
+coupling testbench now integrates with the trapezoidal rule, which runs through at all three
+corners and gives a smaller half-step change at tt (0.0001 deg against 0.0005 deg).

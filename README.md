@@ -59,7 +59,7 @@ comes from `signoff run signoff/tiamesh.toml`.
 | Tail VCE, locked window | >= 0.25 V | 0.332 V | slow_cold | pair |
 | Out-of-phase kick, final phase | <= 10 deg | 0.029 deg | fast_hot | kick |
 | Locked phase over the closed form, +-1 % | 0.7 to 1.3 | -0.92 (missed, pending) | tt | coupling |
-| (Z0/Rtank)^2 | <= 2 | 0.020 (0.018 at tt, with Rtank 221 ohm, Z0 30 ohm, loaded Q 8.7) | slow_cold | coupling |
+| (Z0/Rtank)^2 | <= 2 | 0.020 (0.018 at tt, with Rtank 222 ohm, Z0 30 ohm, loaded Q 8.7) | slow_cold | coupling |
 | Second harmonic into 50 ohm | printed | -27.5 to -22.8 dBm | | harmonic |
 | Tail overshoot, 5 % IREF step | <= 10 % | below 0.001 % | tt | bias |
 | Swing at READY, typical | >= 0.5 V | 0.709 V | tt | wake |

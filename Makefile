@@ -26,9 +26,25 @@ build/cells/tiamesh_core.spice: cells/tiamesh_core.spice build/cells/tiamesh_osc
 
 cells: build/cells/tiamesh_core.spice build/cells/tiamesh_vbias.spice
 
+# LAYOUT
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout layout-plot
+
+layout: build/layout/tiamesh_core.gds
+
+build/layout/tiamesh_core.gds: layout/tiamesh_core.py
+	$(KLAYOUT) -r $<
+
+layout-plot: build/layout/tiamesh_core.gds
+	$(KLAYOUT) -r layout/plot.py
+
 # MAIN JOB
 wake: all
 	signoff sim signoff/tiamesh.toml wake --corner tt
+
+element: all
+	signoff sim signoff/tiamesh.toml element --corner tt
 
 # TESTS
 tcl-test:

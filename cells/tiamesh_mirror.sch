@@ -79,20 +79,20 @@ C {lab_pin.sym} 560 -100 0 1 {name=l38 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1000 -300 0 0 {name=QA[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 -330 0 1 {name=l39 lab=tail_a}
 C {lab_pin.sym} 980 -300 0 0 {name=l40 lab=base}
-C {lab_pin.sym} 1020 -270 0 1 {name=l41 lab=emitter_a[7:0]}
+C {lab_pin.sym} 1020 -270 0 1 {name=l41 lab=emitter_a7,emitter_a6,emitter_a5,emitter_a4,emitter_a3,emitter_a2,emitter_a1,emitter_a0}
 C {lab_pin.sym} 1020 -300 0 1 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -180 0 0 {name=MSA[7:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -210 0 1 {name=l43 lab=emitter_a[7:0]}
+C {lab_pin.sym} 1020 -210 0 1 {name=l43 lab=emitter_a7,emitter_a6,emitter_a5,emitter_a4,emitter_a3,emitter_a2,emitter_a1,emitter_a0}
 C {lab_pin.sym} 980 -180 0 0 {name=l44 lab=core_gate}
 C {lab_pin.sym} 1020 -150 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1020 -180 0 1 {name=l46 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1300 -300 0 0 {name=QB[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1320 -330 0 1 {name=l47 lab=tail_b}
 C {lab_pin.sym} 1280 -300 0 0 {name=l48 lab=base}
-C {lab_pin.sym} 1320 -270 0 1 {name=l49 lab=emitter_b[7:0]}
+C {lab_pin.sym} 1320 -270 0 1 {name=l49 lab=emitter_b7,emitter_b6,emitter_b5,emitter_b4,emitter_b3,emitter_b2,emitter_b1,emitter_b0}
 C {lab_pin.sym} 1320 -300 0 1 {name=l50 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=MSB[7:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -210 0 1 {name=l51 lab=emitter_b[7:0]}
+C {lab_pin.sym} 1320 -210 0 1 {name=l51 lab=emitter_b7,emitter_b6,emitter_b5,emitter_b4,emitter_b3,emitter_b2,emitter_b1,emitter_b0}
 C {lab_pin.sym} 1280 -180 0 0 {name=l52 lab=core_gate}
 C {lab_pin.sym} 1320 -150 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1320 -180 0 1 {name=l54 lab=VSS}

@@ -11,8 +11,6 @@ T {14 x 14 um cmim, 0.29 pF: 4.3 ohm at 125 GHz in the feedback path} -220 210 0
 T {rppd 0.5 x 4 um, about 2.2 kohm: light load on the base, 5 mV drop from the base current} -220 230 0 0 0.2 0.2 {}
 T {EMITTER SNUBBER} 500 -220 0 0 0.3 0.3 {}
 T {25 ohm and 0.29 pF from the shared emitter to VSS damp the element's common mode near 100 GHz. The node is a virtual ground for the wanted mode.} 500 -190 0 0 0.2 0.2 {}
-T {WIRE LOADS} 500 180 0 0 0.3 0.3 {}
-T {estimated until the core is drawn} 500 210 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -120 0 0 {name=p1 lab=cp}
 C {devices/iopin.sym} -200 -80 0 0 {name=p2 lab=cn}
 C {devices/iopin.sym} -200 -40 0 0 {name=p3 lab=fp}
@@ -58,18 +56,3 @@ C {devices/lab_pin.sym} 520 -70 0 0 {name=l26 lab=snub}
 C {sg13g2_pr/cap_cmim.sym} 620 -100 0 0 {name=C3 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l27 lab=snub}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 100 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 0 {name=l29 lab=cp}
-C {devices/lab_pin.sym} 520 130 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 100 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 600 70 0 0 {name=l31 lab=cn}
-C {devices/lab_pin.sym} 600 130 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 100 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 680 70 0 0 {name=l33 lab=bp}
-C {devices/lab_pin.sym} 680 130 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 760 100 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 760 70 0 0 {name=l35 lab=bn}
-C {devices/lab_pin.sym} 760 130 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 100 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 840 70 0 0 {name=l37 lab=e}
-C {devices/lab_pin.sym} 840 130 0 0 {name=l38 lab=VSS}

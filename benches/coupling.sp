@@ -1,7 +1,9 @@
 tiamesh coupling testbench
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
-.param detune=0.01 noise_sigma=0 rtap=1m core_init=0
+.param detune=0.01 noise_sigma=0 rtap=1m k_detune=0.73 core_init=0 search_ac=0
+.param quiet_a=1g quiet_b=1g
+.csparam supply={vdd}
 
 * SUPPLY AND REFERENCE
 Vcc vcc 0 {vdd}
@@ -14,7 +16,14 @@ xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
 
 * DEVICE UNDER TEST
 xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
-+ detune={detune} rtap={rtap}
++ detune={detune} rtap={rtap} k_detune={k_detune}
+.include $ROOT/benches/detune.spice
+
+* ONE ELEMENT ALONE
+* A 1 ohm short across one element's collectors holds it off, and its bias and lines stay in
+* place, so the other element runs alone and nothing pulls it through the common node.
+Rquiet_a ca_p ca_n {quiet_a}
+Rquiet_b cb_p cb_n {quiet_b}
 
 * START-UP NOISE
 * Thermal-level currents start the pair and are switched off at 1 ns, so that the window
@@ -59,6 +68,7 @@ ac lin 1 125e9 125e9
 let zc = mag(v(ca_p))
 let sigma = noise1.vn/zc*sqrt(1/(2*0.5e-12))
 let xtap = imag(v(tap_in))
+let temperature = @rna_p[temp]
 echo "tap_reactance_ohm = $&xtap"
 echo "z0_tan_ohm = 12.4264069"
 alterparam noise_sigma=$&sigma
@@ -73,47 +83,31 @@ let ydiff = 1/(v(ca_p)-v(ca_n))
 wrdata admittance.dat ydiff
 alterparam core_init=0
 
-* free-running offsets, taps open
+* each element alone, taps open
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
+alterparam quiet_b=1
+reset
+tran 0.1p 3n 0 0.1p
+let vda = v(ca_p)-v(ca_n)
+wrdata alone_a.dat vda
+alterparam quiet_b=1g
+alterparam quiet_a=1
 alterparam detune=0.01
 reset
-tran 0.1p 3n 0 0.08p
-let vda = v(ca_p)-v(ca_n)
+tran 0.1p 3n 0 0.1p
 let vdb = v(cb_p)-v(cb_n)
-wrdata open_plus.dat vda vdb
+wrdata alone_b_plus.dat vdb
 alterparam detune=-0.01
 reset
-tran 0.1p 3n 0 0.08p
-let vda = v(ca_p)-v(ca_n)
+tran 0.1p 3n 0 0.1p
 let vdb = v(cb_p)-v(cb_n)
-wrdata open_minus.dat vda vdb
+wrdata alone_b_minus.dat vdb
+alterparam quiet_a=1g
 
-* locked runs
+* Rtank in the locked pair at zero detune, and the phase floor
 * Device currents in a transient need savecurrents, set after each reset (which drops it) and
 * ahead of the save list, and not in .options, where it stops the noise analysis.
 alterparam rtap=1m
-alterparam detune=0.01
-reset
-option savecurrents
-save v(ca_p) v(ca_n) v(cb_p) v(cb_n) @q.xdut.xcore.xa.xq1.qnpn13g2[ic] @q.xdut.xcore.xa.xq2.qnpn13g2[ic]
-tran 0.1p 5.2n 0 0.1p
-let vda = v(ca_p)-v(ca_n)
-let vdb = v(cb_p)-v(cb_n)
-let vca = v(ca_p)
-let ica = @q.xdut.xcore.xa.xq1.qnpn13g2[ic]+@q.xdut.xcore.xa.xq2.qnpn13g2[ic]
-wrdata locked_plus.dat vda vdb vca ica
-
-alterparam detune=-0.01
-reset
-option savecurrents
-save v(ca_p) v(ca_n) v(cb_p) v(cb_n) @q.xdut.xcore.xa.xq1.qnpn13g2[ic] @q.xdut.xcore.xa.xq2.qnpn13g2[ic]
-tran 0.1p 5.2n 0 0.1p
-let vda = v(ca_p)-v(ca_n)
-let vdb = v(cb_p)-v(cb_n)
-let vca = v(ca_p)
-let ica = @q.xdut.xcore.xa.xq1.qnpn13g2[ic]+@q.xdut.xcore.xa.xq2.qnpn13g2[ic]
-wrdata locked_minus.dat vda vdb vca ica
-
 alterparam detune=0
 reset
 option savecurrents
@@ -125,13 +119,33 @@ let vca = v(ca_p)
 let ica = @q.xdut.xcore.xa.xq1.qnpn13g2[ic]+@q.xdut.xcore.xa.xq2.qnpn13g2[ic]
 wrdata locked_zero.dat vda vdb vca ica
 
-* the +1 % run again at half the step
-alterparam detune=0.01
-reset
-save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-tran 0.05p 5.2n 0 0.05p
-let vda = v(ca_p)-v(ca_n)
-let vdb = v(cb_p)-v(cb_n)
-wrdata locked_half.dat vda vdb
+* CLOSED-FORM COMPARISON
+* The closed form is compared at typical alone (1.5 V, 27 C), so only there do the +-1 % locked
+* runs and the half-step run take their CPU time.
+if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
+  alterparam detune=0.01
+  reset
+  save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
+  tran 0.1p 5.2n 0 0.1p
+  let vda = v(ca_p)-v(ca_n)
+  let vdb = v(cb_p)-v(cb_n)
+  wrdata locked_plus.dat vda vdb
+
+  alterparam detune=-0.01
+  reset
+  save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
+  tran 0.1p 5.2n 0 0.1p
+  let vda = v(ca_p)-v(ca_n)
+  let vdb = v(cb_p)-v(cb_n)
+  wrdata locked_minus.dat vda vdb
+
+  alterparam detune=0.01
+  reset
+  save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
+  tran 0.05p 5.2n 0 0.05p
+  let vda = v(ca_p)-v(ca_n)
+  let vdb = v(cb_p)-v(cb_n)
+  wrdata locked_half.dat vda vdb
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 tiamesh pair testbench
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
-.param detune=0.005 noise_sigma=0
+.param detune=0.005 noise_sigma=0 rtap=1m k_detune=0.73 core_init=0 search_ac=0
 
 * SUPPLY AND REFERENCE
 Vcc vcc 0 {vdd}
@@ -10,12 +10,13 @@ xsink iref 0 bench_iref_sink
 * ENABLES
 * The bias is on from the operating point; the tails start at 100 ps.
 Vbias_src bias_src 0 {vdd}
-Vcore_src core_src 0 pulse(0 {vdd} 100p 50p 50p 100n 200n)
+Vcore_src core_src 0 pulse({core_init*vdd} {vdd} 100p 50p 50p 100n 200n)
 xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
 
 * DEVICE UNDER TEST
 xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
-+ detune={detune}
++ detune={detune} rtap={rtap} k_detune={k_detune}
+.include $ROOT/benches/detune.spice
 
 * START-UP NOISE
 * Seeded Gaussian currents at the tank's thermal level, one source a collector.
@@ -43,6 +44,7 @@ alterparam noise_sigma=$&sigma
 reset
 
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(xdut.xcore.ea) v(xdut.xcore.eb)
++ v(xdut.xcore.xm.emitter_a0) v(xdut.xcore.xm.emitter_b0)
 tran 0.1p 3.5n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
@@ -51,10 +53,8 @@ let vce_a_p = v(ca_p)-v(xdut.xcore.ea)
 let vce_a_n = v(ca_n)-v(xdut.xcore.ea)
 let vce_b_p = v(cb_p)-v(xdut.xcore.eb)
 let vce_b_n = v(cb_n)-v(xdut.xcore.eb)
-let vce_tail_a = v(xdut.xcore.ea)
-let vce_tail_b = v(xdut.xcore.eb)
-let vtail_a = v(xdut.xcore.ea)
-let vtail_b = v(xdut.xcore.eb)
-wrdata pair.dat vda vdb core_en vce_a_p vce_a_n vce_b_p vce_b_n vce_tail_a vce_tail_b vtail_a vtail_b
+let vce_tail_a = v(xdut.xcore.ea)-v(xdut.xcore.xm.emitter_a0)
+let vce_tail_b = v(xdut.xcore.eb)-v(xdut.xcore.xm.emitter_b0)
+wrdata pair.dat vda vdb core_en vce_a_p vce_a_n vce_b_p vce_b_n vce_tail_a vce_tail_b
 .endc
 .end

@@ -17,18 +17,12 @@ Vpd_src pd_src 0 pulse({vdd} 0 20n 50p 50p 1u 2u)
 Rpd pd_src pd 100
 
 * MACRO
-xdut vcc vdd 0 iref pd clk ready tiamesh
+* The network's line noise starts at 25 ns, 5 ns after PD falls and well before core_en, which
+* cannot rise until two clock periods after PD. Quiet steps before then keep the run short. The
+* level is the pair testbench's .noise result at tt. This deck runs no analysis but the
+* transient, because the co-simulated RTL can run only once in an ngspice session.
+xdut vcc vdd 0 iref pd clk ready tiamesh noise_sigma={noise_sigma} noise_delay=25n
 Cready ready 0 10f
-
-* START-UP NOISE
-* Thermal-level currents at each collector, from 30 ns on. core_en cannot rise before two
-* clock periods after PD falls, and quiet steps before then keep the run short. The level is
-* the pair testbench's .noise result at tt. This deck runs no analysis but the transient,
-* because the co-simulated RTL can run only once in an ngspice session.
-Ina_p 0 xdut.ca_p trrandom(2 0.5p 30n {noise_sigma} 0)
-Ina_n 0 xdut.ca_n trrandom(2 0.5p 30n {noise_sigma} 0)
-Inb_p 0 xdut.cb_p trrandom(2 0.5p 30n {noise_sigma} 0)
-Inb_n 0 xdut.cb_n trrandom(2 0.5p 30n {noise_sigma} 0)
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
@@ -37,13 +31,22 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(pd) v(ready) v(vcc) v(vdd) i(vcc) i(vdd)
-tran 1p 43n
+save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(xdut.core_en) v(pd) v(ready) v(vcc)
++ v(vdd) i(vcc) i(vdd) v(xdut.xpair.xcore.ea) v(xdut.xpair.xcore.eb)
++ v(xdut.xpair.xcore.xm.emitter_a0) v(xdut.xpair.xcore.xm.emitter_b0)
+tran 1p 45n
 let vda = v(xdut.ca_p)-v(xdut.ca_n)
 let vdb = v(xdut.cb_p)-v(xdut.cb_n)
 let pd = v(pd)
+let core_en = v(xdut.core_en)
 let ready = v(ready)
 let power = -v(vcc)*i(vcc)-v(vdd)*i(vdd)
-wrdata wake.dat vda vdb pd ready power
+let vce_a_p = v(xdut.ca_p)-v(xdut.xpair.xcore.ea)
+let vce_a_n = v(xdut.ca_n)-v(xdut.xpair.xcore.ea)
+let vce_b_p = v(xdut.cb_p)-v(xdut.xpair.xcore.eb)
+let vce_b_n = v(xdut.cb_n)-v(xdut.xpair.xcore.eb)
+let vce_tail_a = v(xdut.xpair.xcore.ea)-v(xdut.xpair.xcore.xm.emitter_a0)
+let vce_tail_b = v(xdut.xpair.xcore.eb)-v(xdut.xpair.xcore.xm.emitter_b0)
+wrdata wake.dat vda vdb pd core_en ready power vce_a_p vce_a_n vce_b_p vce_b_n vce_tail_a vce_tail_b
 .endc
 .end

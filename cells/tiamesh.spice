@@ -4,7 +4,8 @@
 
 .include $ROOT/cells/tiamesh_pair.spice
 
-.subckt tiamesh VCC VDD VSS IREF PD CLK READY detune=0.005
+.subckt tiamesh VCC VDD VSS IREF PD CLK READY detune=0.005 k_detune=0.73 noise_sigma=0
++ noise_delay=0
 
 * INPUT CELLS
 xpd_in pd_in PD VDD VSS sg13g2_buf_1
@@ -21,5 +22,5 @@ xready_buf READY ready_raw VDD VSS sg13g2_buf_2
 
 * PAIR
 xpair VCC VSS IREF bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
-+ detune={detune}
++ detune={detune} k_detune={k_detune} noise_sigma={noise_sigma} noise_delay={noise_delay}
 .ends tiamesh

@@ -1,4 +1,5 @@
 * tiamesh_core: element A, element B and the bias mirror, mirror-symmetric about the coupling axis
+* The reference node stays inside; the loop testbench breaks it in its own copy of the netlist.
 
 .subckt tiamesh_core VCC VSS IREF bias_en bias_en_n core_en vb pgate
 + ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n

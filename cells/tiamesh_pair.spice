@@ -3,11 +3,12 @@
 .include $ROOT/cells/tiamesh_network.spice
 
 .subckt tiamesh_pair VCC VSS IREF bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n
-+ detune=0.005 rtap=1m
++ detune=0.005 k_detune=0.73 rtap=1m noise_sigma=0 noise_delay=0
 xcore VCC VSS IREF bias_en bias_en_n core_en vb pgate ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n
 + tiamesh_core
 xvbias VCC VSS pgate vb tiamesh_vbias
-xnet ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm VSS tap_p tap_n tiamesh_network detune={detune} rtap={rtap}
+xnet ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm VSS tap_p tap_n tiamesh_network detune={detune}
++ k_detune={k_detune} rtap={rtap} noise_sigma={noise_sigma} noise_delay={noise_delay}
 
 * common node feed, 2.2 squares of rsil: about 16 ohm, 55 mV at both tails, which is peak-VCE margin
 xfeed VCC cm VSS rsil w=10u l=22u

@@ -23,12 +23,20 @@ proc LockedPhase {waves t0 t1} {
     return [dict get $pair phase_deg]
 }
 
-proc FreeOffset {waves width} {
+# Free-running frequency of one element over the final window of its own run.
+proc FreeFrequency {waves column width} {
     set time [oscmeas::column $waves time]
     lassign [oscmeas::final_window $time $width] t0 t1
-    set a [oscmeas::tone $time [oscmeas::column $waves vda] $t0 $t1]
-    set b [oscmeas::tone $time [oscmeas::column $waves vdb] $t0 $t1]
-    return [expr {([dict get $b freq] - [dict get $a freq]) / [dict get $a freq]}]
+    return [dict get [oscmeas::tone $time [oscmeas::column $waves $column] $t0 $t1] freq]
+}
+
+# The comparison runs are needed at typical, 1.5 V and 27 C, which signoff passes to a post script.
+proc Typical {} {
+    global env
+    if {![info exists env(SIGNOFF_VDD)] || ![info exists env(SIGNOFF_TEMP)]} {
+        return 0
+    }
+    expr {abs($env(SIGNOFF_VDD) - 1.5) < 1e-6 && abs($env(SIGNOFF_TEMP) - 27.0) < 1e-6}
 }
 
 # Slope of Im(Ydiff) against angular frequency from the three-point AC file.
@@ -85,9 +93,10 @@ proc main {argv} {
     set figures [dict create z0_ohm $z0]
     set problems {}
 
-    # free-running offsets, taps open
-    set plus [FreeOffset [Waves $folder open_plus.dat] 1.5]
-    set minus [FreeOffset [Waves $folder open_minus.dat] 1.5]
+    # free-running offsets, each element alone
+    set alone [FreeFrequency [Waves $folder alone_a.dat] vda 1.5]
+    set plus [expr {[FreeFrequency [Waves $folder alone_b_plus.dat] vdb 1.5] / $alone - 1.0}]
+    set minus [expr {[FreeFrequency [Waves $folder alone_b_minus.dat] vdb 1.5] / $alone - 1.0}]
     dict set figures offset_plus_pct [expr {100.0 * $plus}]
     dict set figures offset_minus_pct [expr {100.0 * $minus}]
     dict set figures offset_ratio [expr {($plus - $minus) / (2.0 * $set_detune)}]
@@ -108,10 +117,15 @@ proc main {argv} {
     dict set figures q_loaded $q
     dict set figures z0_rtank_sq [expr {pow($z0 / $rtank, 2)}]
 
+    set floor [expr {abs([LockedPhase $zero $t0 $t1])}]
+    dict set figures floor_deg $floor
+
     # locked phase, differenced
+    if {![file exists [file join $folder locked_plus.dat]] && ![Typical]} {
+        return [list $figures $problems]
+    }
     set phase_plus [LockedPhase [Waves $folder locked_plus.dat] $t0 $t1]
     set phase_minus [LockedPhase [Waves $folder locked_minus.dat] $t0 $t1]
-    set floor [expr {abs([LockedPhase $zero $t0 $t1])}]
     set step [expr {abs([LockedPhase [Waves $folder locked_half.dat] $t0 $t1] - $phase_plus)}]
     set measured [expr {($phase_plus - $phase_minus) / 2.0}]
     set predicted [expr {([Predicted $plus $q $z0 $rtank] - [Predicted $minus $q $z0 $rtank]) / 2.0}]
@@ -119,7 +133,6 @@ proc main {argv} {
     dict set figures phase_minus_deg $phase_minus
     dict set figures phase_measured_deg $measured
     dict set figures phase_predicted_deg $predicted
-    dict set figures floor_deg $floor
     dict set figures step_error_deg $step
 
     if {$floor > $resolution_deg} {

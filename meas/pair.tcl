@@ -22,15 +22,18 @@ proc main {argv} {
     }
     set vce [oscmeas::peak $time [dict values $devices] $enable]
 
-    set tails [dict filter $waves key vtail_*]
-    if {[dict size $tails] == 0} {
-        error "no vtail_ column in $path"
+    # tail HBTs, collector to their own emitter
+    set tails [dict values [dict filter $waves key vce_tail_*]]
+    if {[llength $tails] == 0} {
+        error "no vce_tail_ column in $path"
     }
-    set tail [oscmeas::smallest_mean $time [dict values $tails] $t0 $t1]
+    set tail [oscmeas::smallest_mean $time $tails $t0 $t1]
+    set negated [lmap wave $tails {lmap v $wave {expr {-$v}}}]
+    set tailLowest [expr {-[oscmeas::peak $time $negated $t0]}]
 
     return [dict create f0_ghz [dict get $pair f0_ghz] phase_deg [dict get $pair phase_max_deg] \
         swing_v [dict get $pair swing] startup_ns $startup \
-        vce_peak_v $vce tail_vce_v $tail]
+        vce_peak_v $vce tail_vce_v $tail tail_vce_min_v $tailLowest]
 }
 
 if {[catch {main $argv} figures]} {

@@ -47,11 +47,11 @@ set openGrid [synthetic::grid $f0 200 40 21]
 set lockedGrid [synthetic::grid $f0 75 80 23]
 set halfGrid [synthetic::grid $f0 75 160 29]
 
-proc openRun {folder name offset} {
+# One element alone: its differential voltage at its own free-running frequency.
+proc aloneRun {folder name column offset} {
     global f0 openGrid
     synthetic::write [file join $folder $name] [dict create time $openGrid \
-        vda [synthetic::tone $openGrid 0.0 0.7 $f0 0.0] \
-        vdb [synthetic::tone $openGrid 0.0 0.65 [expr {$f0 * (1.0 + $offset)}] 40.0]]
+        $column [synthetic::tone $openGrid 0.0 0.7 [expr {$f0 * (1.0 + $offset)}] 40.0]]
 }
 
 # The collector current flows into the HBT. Its fundamental has an in-phase part
@@ -96,8 +96,9 @@ proc writeText {path text} {
 proc buildFolder {folder} {
     global offsetPlus offsetMinus phasePlus phaseMinus
     file mkdir [file join $synthetic::cases $folder]
-    openRun $folder open_plus.dat $offsetPlus
-    openRun $folder open_minus.dat $offsetMinus
+    aloneRun $folder alone_a.dat vda 0.0
+    aloneRun $folder alone_b_plus.dat vdb $offsetPlus
+    aloneRun $folder alone_b_minus.dat vdb $offsetMinus
     lockedRun $folder locked_plus.dat $phasePlus
     lockedRun $folder locked_minus.dat $phaseMinus
     lockedRun $folder locked_zero.dat 0.0
@@ -117,8 +118,10 @@ proc variant {name} {
 
 set nominal [buildFolder generated_coupling]
 
-set keys [list z0_ohm offset_plus_pct offset_minus_pct offset_ratio rtank_ohm q_loaded z0_rtank_sq \
-    phase_plus_deg phase_minus_deg phase_measured_deg phase_predicted_deg floor_deg step_error_deg]
+set cornerKeys [list z0_ohm offset_plus_pct offset_minus_pct offset_ratio rtank_ohm q_loaded \
+    z0_rtank_sq floor_deg]
+set keys [list {*}$cornerKeys phase_plus_deg phase_minus_deg phase_measured_deg phase_predicted_deg \
+    step_error_deg]
 
 # FIGURES OF A KNOWN FOLDER
 
@@ -244,23 +247,77 @@ test coupling-3.6 {collector current out of the HBT} -setup {
     file delete -force $folder
 } -result {1 {} {coupling.tcl: the HBT delivers no fundamental power at the collector}}
 
-test coupling-3.7 {truncated open run} -setup {
+test coupling-3.7 {truncated run of one element alone} -setup {
     set folder [variant generated_coupling_truncated]
-    set path [file join $folder open_minus.dat]
+    set path [file join $folder alone_b_minus.dat]
     set chan [open $path r]
     set lines [split [string trim [read $chan]] \n]
     close $chan
-    writeText $path [join [lreplace $lines end end [string range [lindex $lines end] 0 20]] \n]
+    writeText $path [join [lreplace $lines end end [string range [lindex $lines end] 0 16]] \n]
 } -body {
     lassign [synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5] code out err
-    list $code $out [string match "coupling.tcl: waveform file $path line [llength $lines]: 2 fields, header has 3" $err]
+    list $code $out [string match "coupling.tcl: waveform file $path line [llength $lines]: 1 fields, header has 2" $err]
 } -cleanup {
     file delete -force $folder
 } -result {1 {} 1}
 
-test coupling-3.8 {no Z0} -body {
+test coupling-3.8 {missing run of element A alone} -setup {
+    set folder [variant generated_coupling_missing]
+    file delete [file join $folder alone_a.dat]
+} -body {
+    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {} {coupling.tcl: waveform file *alone_a.dat: not found}}
+
+test coupling-3.9 {no Z0} -body {
     synthetic::run coupling.tcl $nominal --window-ns 0.5
 } -result {1 {} {coupling.tcl: usage: coupling.tcl FOLDER --z0 OHM ?--window-ns W?}}
+
+# OTHER CORNERS
+
+# Away from typical the testbench writes no comparison runs, and the corner figures stand alone.
+test coupling-4.1 {corner figures without the comparison runs} -setup {
+    set folder [variant generated_coupling_corner]
+    foreach name {locked_plus.dat locked_minus.dat locked_half.dat} {
+        file delete [file join $folder $name]
+    }
+} -body {
+    lassign [synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5] code out err
+    set result [figures $out]
+    list $code $err [expr {[dict keys $result] eq $cornerKeys}] \
+        [near [dict get $result offset_ratio] 0.875 1e-4] \
+        [near [dict get $result rtank_ohm] $rtank 0.1]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {} 1 1 1}
+
+test coupling-4.2 {typical run without the comparison runs} -setup {
+    set folder [variant generated_coupling_typical]
+    file delete [file join $folder locked_plus.dat]
+    set ::env(SIGNOFF_VDD) 1.5
+    set ::env(SIGNOFF_TEMP) 27
+} -body {
+    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+} -cleanup {
+    unset ::env(SIGNOFF_VDD) ::env(SIGNOFF_TEMP)
+    file delete -force $folder
+} -match glob -result {1 {} {coupling.tcl: waveform file *locked_plus.dat: not found}}
+
+test coupling-4.3 {slow corner voltage is not typical} -setup {
+    set folder [variant generated_coupling_slow]
+    foreach name {locked_plus.dat locked_minus.dat locked_half.dat} {
+        file delete [file join $folder $name]
+    }
+    set ::env(SIGNOFF_VDD) 1.4
+    set ::env(SIGNOFF_TEMP) 27
+} -body {
+    lassign [synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5] code out err
+    list $code $err [expr {[dict keys [figures $out]] eq $cornerKeys}]
+} -cleanup {
+    unset ::env(SIGNOFF_VDD) ::env(SIGNOFF_TEMP)
+    file delete -force $folder
+} -result {0 {} 1}
 
 file delete -force $nominal
 

@@ -30,7 +30,7 @@ proc pairFile {name swingB freqB} {
         vdb [synthetic::tone $time 0.0 $swingB $freqB 1.0] \
         core_en $enable \
         vce_q1 [synthetic::tone $time 1.3 0.3 $f0 0.0] \
-        vtail_q1 [synthetic::tone $time 0.45 0.01 $f0 0.0]]
+        vce_tail_q1 [synthetic::tone $time 0.45 0.01 $f0 0.0]]
 }
 
 # PAIR DRIVER
@@ -44,8 +44,9 @@ test drivers-1.1 {pair figures from real ngspice output} -body {
         [near [dict get $result swing_v] 0.494 0.002] \
         [near [dict get $result startup_ns] 0.110 0.012] \
         [near [dict get $result vce_peak_v] 1.749 0.003] \
-        [near [dict get $result tail_vce_v] 0.450 0.001]
-} -result {0 {} {f0_ghz phase_deg swing_v startup_ns vce_peak_v tail_vce_v} 1 1 1 1 1 1}
+        [near [dict get $result tail_vce_v] 0.450 0.001] \
+        [near [dict get $result tail_vce_min_v] 0.440 0.001]
+} -result {0 {} {f0_ghz phase_deg swing_v startup_ns vce_peak_v tail_vce_v tail_vce_min_v} 1 1 1 1 1 1 1}
 
 test drivers-1.2 {default window longer than the run} -body {
     synthetic::run pair.tcl [case ngspice_pair.txt]
@@ -81,12 +82,12 @@ test drivers-1.7 {unlocked pair gives no figures} -setup {
 
 test drivers-1.8 {missing tail columns} -setup {
     set waves [oscmeas::read [case ngspice_pair.txt]]
-    set path [synthetic::write generated_no_tail.txt [dict remove $waves vtail_a vtail_b]]
+    set path [synthetic::write generated_no_tail.txt [dict remove $waves vce_tail_a vce_tail_b]]
 } -body {
     synthetic::run pair.tcl $path --window-ns 0.1 --cycles 4
 } -cleanup {
     file delete $path
-} -match glob -result {1 {} {pair.tcl: no vtail_ column in *}}
+} -match glob -result {1 {} {pair.tcl: no vce_tail_ column in *}}
 
 test drivers-1.9 {bad option} -body {
     lindex [synthetic::run pair.tcl [case ngspice_pair.txt] --window-ns -1] 0

@@ -8,7 +8,7 @@ proc case {name} {
 
 test read-1.1 {header names become the keys in order} -body {
     dict keys [oscmeas::read [case ngspice_pair.txt]]
-} -result {time vda vdb core_en vce_qa vce_qb vtail_a vtail_b}
+} -result {time vda vdb core_en vce_qa vce_qb vce_tail_a vce_tail_b}
 
 test read-1.2 {every row is read, negative numbers included} -body {
     set waves [oscmeas::read [case ngspice_pair.txt]]

@@ -54,8 +54,8 @@ proc synthetic::write {name columns} {
 proc synthetic::run {script args} {
     variable cases
     variable drivers
-    set out [file join $cases driver_stdout.txt]
-    set err [file join $cases driver_stderr.txt]
+    set out [file join $cases driver_stdout_[pid].txt]
+    set err [file join $cases driver_stderr_[pid].txt]
     set code 0
     if {[catch {exec [info nameofexecutable] [file join $drivers $script] {*}$args >$out 2>$err} message options]} {
         set status [dict get $options -errorcode]

@@ -20,8 +20,8 @@ let vdb = v(b)
 let core_en = v(en)
 let vce_qa = v(ca) - v(xa)
 let vce_qb = v(cb)
-let vtail_a = v(ta)
-let vtail_b = v(tb)
-wrdata ngspice_pair.txt vda vdb core_en vce_qa vce_qb vtail_a vtail_b
+let vce_tail_a = v(ta)
+let vce_tail_b = v(tb)
+wrdata ngspice_pair.txt vda vdb core_en vce_qa vce_qb vce_tail_a vce_tail_b
 .endc
 .end

@@ -1,0 +1,48 @@
+* Detune search shared by the testbenches of tiamesh_pair
+* Scaling B's lines moves only the share of B's tank that the lines hold, and the junction
+* capacitance that they do not hold moves with the corner. Before its own analyses a testbench
+* finds that share from the small-signal resonance of each element, taps open and tails on,
+* at +1 % and -1 % with k_detune = 1, and sets k_detune to it, so that B's free-running offset
+* is the set detune at every corner. The including deck defines the parameters detune, rtap,
+* k_detune, core_init and search_ac, and passes them to the pair.
+
+* SEARCH SOURCES
+* Differential test currents into each element's collectors, silent outside the search.
+Isearch_a ca_n ca_p dc 0 ac {search_ac}
+Isearch_b cb_n cb_p dc 0 ac {search_ac}
+
+.csparam detune_set={detune}
+.csparam rtap_set={rtap}
+
+.control
+alterparam rtap=1g
+alterparam core_init=1
+alterparam k_detune=1
+alterparam search_ac=1
+
+alterparam detune=0.01
+reset
+ac lin 351 105e9 140e9
+let im_a = imag(1/(v(ca_p)-v(ca_n)))
+let im_b = imag(1/(v(cb_p)-v(cb_n)))
+meas ac fa_plus when im_a=0 rise=1
+meas ac fb_plus when im_b=0 rise=1
+
+alterparam detune=-0.01
+reset
+ac lin 351 105e9 140e9
+let im_a = imag(1/(v(ca_p)-v(ca_n)))
+let im_b = imag(1/(v(cb_p)-v(cb_n)))
+meas ac fa_minus when im_a=0 rise=1
+meas ac fb_minus when im_b=0 rise=1
+
+let tank_share = ((fb_plus/fa_plus - 1) - (fb_minus/fa_minus - 1))/0.02
+echo "k_detune = $&tank_share"
+
+alterparam k_detune=$&tank_share
+alterparam detune=$&detune_set
+alterparam rtap=$&rtap_set
+alterparam core_init=0
+alterparam search_ac=0
+reset
+.endc

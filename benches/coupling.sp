@@ -1,8 +1,8 @@
 tiamesh coupling testbench
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
-.param detune=0.01 noise_sigma=0 rtap=1m k_detune=0.73 core_init=0 search_ac=0
-.param quiet_a=1g quiet_b=1g
+.param detune=0.01 noise_sigma=0 rtap=1m k_detune=0.88 core_init=0 search_ac=0
+.param quiet_a=1a quiet_b=1a
 .csparam supply={vdd}
 
 * SUPPLY AND REFERENCE
@@ -20,10 +20,14 @@ xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tia
 .include $ROOT/benches/detune.spice
 
 * ONE ELEMENT ALONE
-* A 1 ohm short across one element's collectors holds it off, and its bias and lines stay in
-* place, so the other element runs alone and nothing pulls it through the common node.
-Rquiet_a ca_p ca_n {quiet_a}
-Rquiet_b cb_p cb_n {quiet_b}
+* 10 pF from each collector of one element to VSS (0.13 ohm at f0) holds it off and leaves its
+* bias in place, so the other element runs alone and nothing pulls it through the common node.
+* A differential short is not enough: the two elements' collector common modes then oscillate
+* against each other through the common node near 125 GHz.
+Cquiet_a_p ca_p 0 {quiet_a}
+Cquiet_a_n ca_n 0 {quiet_a}
+Cquiet_b_p cb_p 0 {quiet_b}
+Cquiet_b_n cb_n 0 {quiet_b}
 
 * START-UP NOISE
 * Thermal-level currents start the pair and are switched off at 1 ns, so that the window
@@ -62,13 +66,13 @@ set numdgt=12
 * thermal level at a collector, tails off
 alter Iprobe_p ac=1
 noise v(ca_p) Iprobe_p lin 1 125e9 125e9
-setplot noise1
+* The noise plot's name depends on the analyses before it, so its value is kept in a variable.
 let vn = onoise_spectrum
+set noise_density = $&vn
 ac lin 1 125e9 125e9
 let zc = mag(v(ca_p))
-let sigma = noise1.vn/zc*sqrt(1/(2*0.5e-12))
+let sigma = $noise_density/zc*sqrt(1/(2*0.5e-12))
 let xtap = imag(v(tap_in))
-let temperature = @rna_p[temp]
 echo "tap_reactance_ohm = $&xtap"
 echo "z0_tan_ohm = 12.4264069"
 alterparam noise_sigma=$&sigma
@@ -85,13 +89,13 @@ alterparam core_init=0
 
 * each element alone, taps open
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-alterparam quiet_b=1
+alterparam quiet_b=10p
 reset
 tran 0.1p 3n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 wrdata alone_a.dat vda
-alterparam quiet_b=1g
-alterparam quiet_a=1
+alterparam quiet_b=1a
+alterparam quiet_a=10p
 alterparam detune=0.01
 reset
 tran 0.1p 3n 0 0.1p
@@ -102,7 +106,7 @@ reset
 tran 0.1p 3n 0 0.1p
 let vdb = v(cb_p)-v(cb_n)
 wrdata alone_b_minus.dat vdb
-alterparam quiet_a=1g
+alterparam quiet_a=1a
 
 * Rtank in the locked pair at zero detune, and the phase floor
 * Device currents in a transient need savecurrents, set after each reset (which drops it) and
@@ -122,6 +126,7 @@ wrdata locked_zero.dat vda vdb vca ica
 * CLOSED-FORM COMPARISON
 * The closed form is compared at typical alone (1.5 V, 27 C), so only there do the +-1 % locked
 * runs and the half-step run take their CPU time.
+let temperature = @rna_p[temp]
 if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=0.01
   reset

@@ -27,6 +27,8 @@ let im_a = imag(1/(v(ca_p)-v(ca_n)))
 let im_b = imag(1/(v(cb_p)-v(cb_n)))
 meas ac fa_plus when im_a=0 rise=1
 meas ac fb_plus when im_b=0 rise=1
+let offset = fb_plus/fa_plus - 1
+set offset_plus = $&offset
 
 alterparam detune=-0.01
 reset
@@ -36,7 +38,7 @@ let im_b = imag(1/(v(cb_p)-v(cb_n)))
 meas ac fa_minus when im_a=0 rise=1
 meas ac fb_minus when im_b=0 rise=1
 
-let tank_share = ((fb_plus/fa_plus - 1) - (fb_minus/fa_minus - 1))/0.02
+let tank_share = ($offset_plus - (fb_minus/fa_minus - 1))/0.02
 echo "k_detune = $&tank_share"
 
 alterparam k_detune=$&tank_share

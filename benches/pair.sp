@@ -1,7 +1,7 @@
 tiamesh pair testbench
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
-.param detune=0.005 noise_sigma=0 rtap=1m k_detune=0.73 core_init=0 search_ac=0
+.param detune=0.005 noise_sigma=0 rtap=1m k_detune=0.88 core_init=0 search_ac=0
 
 * SUPPLY AND REFERENCE
 Vcc vcc 0 {vdd}
@@ -34,12 +34,13 @@ set numdgt=12
 
 * thermal level at a collector, tails off
 noise v(ca_p) Ina_p lin 1 125e9 125e9
-setplot noise1
+* The noise plot's name depends on the analyses before it, so its value is kept in a variable.
 let vn = onoise_spectrum
+set noise_density = $&vn
 ac lin 1 125e9 125e9
 let zc = mag(v(ca_p))
-let sigma = noise1.vn/zc*sqrt(1/(2*0.5e-12))
-print noise1.vn zc sigma
+let sigma = $noise_density/zc*sqrt(1/(2*0.5e-12))
+print zc sigma
 alterparam noise_sigma=$&sigma
 reset
 

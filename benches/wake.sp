@@ -10,18 +10,19 @@ Vdd vdd 0 {vdd}
 xsink iref 0 bench_iref_sink
 
 * CLOCK AND POWER-DOWN
-* 100 MHz, and PD released at 20 ns, each with 50 ps edges through 100 ohm.
+* 100 MHz, and PD released at 10 ns, 2 ns before a rising clock edge, each with 50 ps edges
+* through 100 ohm.
 Vclk_src clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 Rclk clk_src clk 100
-Vpd_src pd_src 0 pulse({vdd} 0 20n 50p 50p 1u 2u)
+Vpd_src pd_src 0 pulse({vdd} 0 10n 50p 50p 1u 2u)
 Rpd pd_src pd 100
 
 * MACRO
-* The network's line noise starts at 25 ns, 5 ns after PD falls and well before core_en, which
-* cannot rise until two clock periods after PD. Quiet steps before then keep the run short. The
-* level is the pair testbench's .noise result at tt. This deck runs no analysis but the
-* transient, because the co-simulated RTL can run only once in an ngspice session.
-xdut vcc vdd 0 iref pd clk ready tiamesh noise_sigma={noise_sigma} noise_delay=25n
+* The network's line noise starts at 15 ns, 5 ns after PD falls and well before core_en, which
+* cannot rise until two clock periods after PD. The level is the pair testbench's .noise result
+* at tt. This deck runs no analysis but the transient, because the co-simulated RTL can run
+* only once in an ngspice session.
+xdut vcc vdd 0 iref pd clk ready tiamesh noise_sigma={noise_sigma} noise_delay=15n
 Cready ready 0 10f
 
 .options method=gear reltol=1e-4 rshunt=1e12
@@ -34,7 +35,9 @@ set numdgt=12
 save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(xdut.core_en) v(pd) v(ready) v(vcc)
 + v(vdd) i(vcc) i(vdd) v(xdut.xpair.xcore.ea) v(xdut.xpair.xcore.eb)
 + v(xdut.xpair.xcore.xm.emitter_a0) v(xdut.xpair.xcore.xm.emitter_b0)
-tran 1p 45n
+* The random sources set no breakpoints, so the step is held to their 0.5 ps sample time.
+* With longer steps they are sampled far below f0 and the noise never reaches the tanks.
+tran 1p 35n 0 0.5p
 let vda = v(xdut.ca_p)-v(xdut.ca_n)
 let vdb = v(xdut.cb_p)-v(xdut.cb_n)
 let pd = v(pd)

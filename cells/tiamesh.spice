@@ -4,7 +4,7 @@
 
 .include $ROOT/cells/tiamesh_pair.spice
 
-.subckt tiamesh VCC VDD VSS IREF PD CLK READY detune=0.005 k_detune=0.73 noise_sigma=0
+.subckt tiamesh VCC VDD VSS IREF PD CLK READY detune=0.005 k_detune=0.88 noise_sigma=0
 + noise_delay=0
 
 * INPUT CELLS

@@ -36,12 +36,14 @@ Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale
 * NETWORK
 * Element B's lines are scaled by 1/(1 + detune/k_detune), so B's free-running frequency sits
 * detune above A's. k_detune corrects for the core capacitance that the scaling cannot reach.
+* Its default is the share found at typical, and a testbench that can run an AC analysis sets
+* it from its own corner's resonance search.
 * The taps of A+ and B+ are joined, and so are those of A- and B-, through rtap. The coupling
 * testbench raises rtap to open the taps.
 * Resistors are silent in a transient, so the lines' thermal noise enters as a seeded random
 * current at each collector, noise_sigma per 0.5 ps sample from noise_delay on (0 A by default).
 .subckt tiamesh_network ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm vss tap_p tap_n
-+ detune=0.005 k_detune=0.73 rtap=1m z0=30 zf=155 phi_slot=5 phi_base=68.3 theta_beyond=21.5
++ detune=0.005 k_detune=0.88 rtap=1m z0=30 zf=155 phi_slot=5 phi_base=68.3 theta_beyond=21.5
 + f0=125e9 q=10 noise_sigma=0 noise_delay=0
 .param w0 = {2*3.14159265358979*f0}
 .param scale_b = {1/(1 + detune/k_detune)}

@@ -10,7 +10,7 @@ T {DC BLOCKS AND BASE FEED} -220 180 0 0 0.3 0.3 {}
 T {14 x 14 um cmim, 0.29 pF: 4.3 ohm at 125 GHz in the feedback path} -220 210 0 0 0.2 0.2 {}
 T {rppd 0.5 x 4 um, about 2.2 kohm: light load on the base, 5 mV drop from the base current} -220 230 0 0 0.2 0.2 {}
 T {EMITTER SNUBBER} 500 -220 0 0 0.3 0.3 {}
-T {25 ohm and 0.29 pF from the shared emitter to VSS damp the element's common mode near 100 GHz. The node is a virtual ground for the wanted mode.} 500 -190 0 0 0.2 0.2 {}
+T {25 ohm and 8 x 8 um cmim, 0.1 pF, from the shared emitter to VSS damp the element's common mode near 100 GHz. The node is a virtual ground for the wanted mode. A larger cap is a charge reservoir that makes the swing overshoot at start-up, because the emitter rises by 0.15 V as the swing grows.} 500 -190 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -120 0 0 {name=p1 lab=cp}
 C {devices/iopin.sym} -200 -80 0 0 {name=p2 lab=cn}
 C {devices/iopin.sym} -200 -40 0 0 {name=p3 lab=fp}
@@ -53,6 +53,6 @@ C {devices/lab_pin.sym} 300 130 0 0 {name=l24 lab=bn}
 C {sg13g2_pr/rsil.sym} 520 -100 0 0 {name=R3 w=2e-6 l=7e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l25 lab=e}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l26 lab=snub}
-C {sg13g2_pr/cap_cmim.sym} 620 -100 0 0 {name=C3 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 -100 0 0 {name=C3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l27 lab=snub}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l28 lab=VSS}

@@ -209,3 +209,117 @@ Review of the changed bias mirror
      - The pull-up is 300 uA, and a 4.7 kohm rppd in the switch gates ramps the tails on over
        about 0.5 ns.
      - ``pair`` startup_ns and vce_peak_v
+
+Review of the first landed design
+---------------------------------
+
+The landed design was read against its netlists and the waveforms of a clean CI run, with one
+toy-pair run outside the project (two cubic negative conductances on a copy of the network).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The element of higher free-running frequency lags, ratio -0.92 at tt, while the closed
+       form has it leading. The closed form holds only for an element whose reactance does not
+       move with its swing.
+     - serious
+     - @L1@
+     - ``coupling`` closed_form_ratio, ``element`` (make element)
+   * - L2
+     - tail_vce_v was v(ea) to ground and included the drop of the core_en NMOS under each tail.
+     - minor
+     - The tail HBT's own collector-emitter voltage is read (ea to emitter_a0 and eb to
+       emitter_b0), and its instantaneous minimum over the window is printed as
+       tail_vce_min_v.
+     - ``pair`` tail_vce_v (row tail_headroom), Tcl test drivers-1.1
+   * - L3
+     - The wake testbench's noise sources reached no real node, so a clock edge 5 ns after
+       core_en started the oscillation, and the bias needed 11 to 14 ns against about 10 ns
+       between bias_en and core_en.
+     - serious
+     - The line noise is a seeded current inside the lumped network, passed down from the
+       macro's parameters. wake.tcl refuses a run with no noise before core_en or whose swing
+       has not left the floor within 2.5 ns of core_en. @L3@
+     - ``wake`` startup_ns (row wake_startup), ``bias`` settle_ns (row bias_settle), Tcl tests
+       wake-2.9 and wake-2.10
+   * - L4
+     - Realised offset over set detune was 1.005 at tt, 1.15 at slow_cold and 0.52 at
+       fast_hot, read with both elements running through the common node.
+     - serious
+     - Each element is measured alone, the other held off by 10 pF at each collector. Every
+       testbench of the pair sets k_detune from its own corner's resonance search. @L4@
+     - ``coupling`` offset_ratio (row detune_offset)
+   * - L5
+     - Peak VCE at fast process, 1.6 V, -20 C read 1.567 V, set by a start-up overshoot of
+       the swing (1.026 V against 0.896 V settled), with up to 35 mV more under mismatch.
+     - serious
+     - @L5@
+     - ``pair`` vce_peak_v (row vce_peak), ``wake`` vce_peak_v (row wake_vce_peak)
+   * - L6
+     - Swing at slow process, 1.4 V, 85 C was 0.40 to 0.46 V, under the 0.5 V row.
+     - serious
+     - @L6@
+     - ``pair`` swing_v (row swing_hot), ``wake`` swing_at_ready_v (row function_hot)
+   * - L7
+     - The 5 % reference step is filtered by pgate, so the overshoot row could not fail.
+     - minor
+     - @L7@
+     - ``loop`` phase_margin_deg (row bias_margin)
+   * - L8
+     - The kick's odd-mode peak was 5 % of the swing and died within 60 ps, so a pair with a
+       stable antiphase state would pass.
+     - serious
+     - @L8@
+     - ``kick`` phase_deg (row kick)
+
+Review of the loop-break ports
+------------------------------
+
+To show the beta-helper loop's margin, the plan first split MF's gate from the reference node
+into two ports of tiamesh_mirror and tiamesh_core, strapped in tiamesh_pair. A fresh reviewer
+read the change before design work and found the faults below, so the ports were not split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The strap would exist only in tiamesh_pair, which is not drawn. The drawn core would pass
+       LVS with MF's gate open, and at tt the open gate gives 6.93 mA a tail (gate left high) or
+       0.17 uA (gate at VSS).
+     - serious
+     - MF's gate stays on the reference node inside the core. The loop testbench breaks the
+       loop in its own copy of the netlist.
+     - ``loop`` (fails unless exactly one gate on the reference net is found), LVS of the
+       drawn core
+   * - P2
+     - A testbench that gave the new port its own net would leave the gate floating with no
+       ngspice error, and the overshoot row would still pass (6.5 mA a tail).
+     - serious
+     - No port is split, and the loop testbench prints the tail current and fails when it is
+       off the mirror ratio.
+     - ``loop``
+   * - P3
+     - With the node moved to a port, ``v(xdut.xm.ref)`` in the bias testbench would vanish and
+       drop four printed figures without failing the run.
+     - minor
+     - The bias testbench fails when a printed vector is missing.
+     - ``bias``
+   * - P4
+     - Shrinking the 1 pF reference cmim would not speed the bias up (12.9 ns against 12.8 ns
+       at tt). pgate slews on 100 uA into about 1.5 pF, and vb charges a 2 pF cmim.
+     - serious
+     - @P4@
+     - ``bias`` settle_ns (row bias_settle)

@@ -8,7 +8,7 @@ SIZES = {
     "MPU": dict(kind="pmos", w=1.0, l=0.13, ng=1),
     "MD": dict(kind="pmos", w=40.0, l=0.3, ng=4),
     "MSW": dict(kind="pmos", w=20.0, l=0.13, ng=2),
-    "MR": dict(kind="pmos", w=85.0, l=0.3, ng=8),
+    "MR": dict(kind="pmos", w=100.0, l=0.3, ng=8),
     "MOFF": dict(kind="nmos", w=1.0, l=0.13, ng=1),
     "MF": dict(kind="pmos", w=40.0, l=0.13, ng=4),
     "MPB": dict(kind="pmos", w=120.0, l=0.3, ng=12),
@@ -16,7 +16,8 @@ SIZES = {
     "RG": dict(kind="rppd", w=0.5, l=9.0),
     "RB": dict(kind="rppd", w=0.5, l=4.0),            # R1 and R2 of each element
     "RS": dict(kind="rsil", w=2.0, l=7.0),            # R3 of each element
-    "CE": dict(kind="cmim", w=14.0, l=14.0),          # C1, C2 and C3 of each element
+    "CE": dict(kind="cmim", w=14.0, l=14.0),          # C1 and C2 of each element
+    "CS": dict(kind="cmim", w=8.0, l=8.0),            # C3 of each element
     "CC": dict(kind="cmim", w=26.0, l=26.0),
 }
 
@@ -279,13 +280,17 @@ Y_EL = 28.0
 Y_CAP = 9.0
 TOP = 36.5
 CE = SIZES["CE"]["w"]
-CAPS = {"C3": 4.0, "C2": 22.0, "C1": 40.0}          # inner MIM edge, |x|
+CS = SIZES["CS"]["w"]
+CAPS = {"C2": 22.0, "C1": 40.0}                     # inner MIM edge, |x|
+C3_U = 10.0                                         # C3 reaches the VSS spine at 17.5
 Q_U = {"Q4": 25.4, "Q3": 32.6, "Q2": 43.4, "Q1": 50.6}
 R_U = {"R2": 37.0, "R1": 39.0}
 R3_U = 11.0
 for u in CAPS.values():
     pcell("CE", -(u + CE), Y_CAP)
     pcell("CE", u, Y_CAP)
+pcell("CS", -(C3_U + CS), Y_CAP)
+pcell("CS", C3_U, Y_CAP)
 for u in Q_U.values():
     hbt(-u, Y_EL, mirror=True)
     hbt(u, Y_EL)
@@ -345,7 +350,7 @@ for sign in (-1, 1):
     stack(sign * R3_U, rs_top, M1, M3, 2, 1)
     stack(sign * R3_U, rs_bottom, M1, TM1)
 pair(M3, R3_U - 0.3, Y_EL, R3_U + 0.3, rs_top)
-pair(TM1, R3_U - 1.1, Y_CAP + CE - 1.0, R3_U + 1.1, rs_bottom + 0.9)
+pair(TM1, R3_U - 1.1, Y_CAP + CS - 1.0, R3_U + 1.1, rs_bottom + 0.9)
 
 # feedback plates up to the network edge
 pair(TM1, CAPS["C1"] + CE - 2.07, Y_CAP + CE - 1.0, CAPS["C1"] + CE - 0.07, TOP)

@@ -152,3 +152,27 @@ same points failed on every run, because the seeded noise repeats, and a shorten
 same settings ran through. The pair testbench, which runs the same circuit, never stopped. The
 coupling testbench now integrates with the trapezoidal rule, which runs through at all three
 corners and gives a smaller half-step change at tt (0.0001 deg against 0.0005 deg).
+
+## Swing at slow process, 1.4 V, 85 C
+
+The pair testbench at slow_cold moved to 85 C (`signoff sim signoff/tiamesh.toml pair --corner
+slow_cold --at temp=85`, schematic, deck run by hand with one change at a time) gave 0.40 V of
+swing with the 1.7 mA tails, under the 0.5 V row, and a start-up of 1.9 ns. The element is
+current-limited there and its swing follows the tail current steeply: 15 % more tail current
+(MR 98 um) gave 0.519 V. A VB 45 mV lower (RR 3.0 um) gave 0.410 V, and half the common-node
+feed resistance gave 0.410 V, so headroom is not the limit. MR is now 100 um, for about 2 mA a
+tail, which gives 0.548 V at 102 um. The same change raises peak VCE at fast process, 1.6 V,
+-20 C, which the next entry deals with.
+
+## Start-up overshoot came from the emitter snubber
+
+At fast process, 1.6 V, -20 C the swing grew from the noise to 1.06 V in 0.15 ns and fell back
+to 0.76 V before it settled near 0.94 V (MR 98 um), so peak VCE from core_en read 1.588 V
+against 1.521 V after the start. The shared emitter sits at VB less the DC Vbe before the swing
+grows (0.29 V) and 0.16 V higher once the HBTs rectify, and the 0.29 pF snubber cmim had to be
+charged by that much through the cores, on top of the tail current. A slower tail ramp hid the
+overshoot (RG twice as long: 1.514 V) but stopped the start at slow process, 85 C (no swing
+within 3.4 ns at three times RG). The snubber cmim is now 8 x 8 um (0.1 pF) with the same
+25 ohm rsil. Peak VCE at fast process, 1.6 V, -20 C is then 1.533 V with MR 102 um and no
+overshoot, the swing at slow process, 85 C is 0.548 V, and the pair still locks at every corner
+that was run (tt, ss at -20 C and 85 C, ff at -20 C and 85 C).

@@ -63,6 +63,14 @@ if final_b < final_a
 end
 let vb_v = final_vb
 let ref_headroom_v = mean((v(vcc) - v(xdut.xm.ref)) * before) / mean(before)
+
+* One missing vector makes print drop the whole line, so a missing figure stops the run instead.
+let figures_found = 0
+let figures_found = length(pd_ua) * length(tail_ma) * length(vb_v) * length(ref_headroom_v)
+if figures_found = 0
+  echo "bias figures: a saved vector is missing, so pd_ua, tail_ma, vb_v or ref_headroom_v has no value"
+  quit 1
+end
 print pd_ua tail_ma vb_v ref_headroom_v
 
 * SETTLING

@@ -2,7 +2,7 @@ tiamesh wake-up testbench
 .include $ROOT/build/seq/tiamesh_seq_cosim.spice
 .include $ROOT/cells/tiamesh.spice
 .include $ROOT/benches/drive.spice
-.param noise_sigma=16.5u
+.param noise_sigma=9.2u
 
 * SUPPLIES AND REFERENCE
 Vcc vcc 0 {vdd}
@@ -18,11 +18,11 @@ Vpd_src pd_src 0 pulse({vdd} 0 10n 50p 50p 1u 2u)
 Rpd pd_src pd 100
 
 * MACRO
-* The network's line noise starts at 15 ns, 5 ns after PD falls and well before core_en, which
-* cannot rise until two clock periods after PD. The level is the pair testbench's .noise result
-* at tt. This deck runs no analysis but the transient, because the co-simulated RTL can run
-* only once in an ngspice session.
-xdut vcc vdd 0 iref pd clk ready tiamesh noise_sigma={noise_sigma} noise_delay=15n
+* The network's line noise runs from the start. Its level is the pair testbench's .noise result
+* at tt, 16.5 uA per 0.5 ps sample, rescaled to the network's 2 ps samples and their sinc
+* roll-off at f0. This deck runs no analysis but the transient, because the co-simulated RTL can
+* run only once in an ngspice session.
+xdut vcc vdd 0 iref pd clk ready tiamesh noise_sigma={noise_sigma} noise_delay=0
 Cready ready 0 10f
 
 .options method=gear reltol=1e-4 rshunt=1e12
@@ -35,9 +35,7 @@ set numdgt=12
 save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(xdut.core_en) v(pd) v(ready) v(vcc)
 + v(vdd) i(vcc) i(vdd) v(xdut.xpair.xcore.ea) v(xdut.xpair.xcore.eb)
 + v(xdut.xpair.xcore.xm.emitter_a0) v(xdut.xpair.xcore.xm.emitter_b0)
-* The random sources set no breakpoints, so the step is held to their 0.5 ps sample time.
-* With longer steps they are sampled far below f0 and the noise never reaches the tanks.
-tran 1p 35n 0 0.5p
+tran 1p 35n
 let vda = v(xdut.ca_p)-v(xdut.ca_n)
 let vdb = v(xdut.cb_p)-v(xdut.cb_n)
 let pd = v(pd)

@@ -7,14 +7,22 @@ E {}
 T {REFERENCE INPUT} -340 -560 0 0 0.3 0.3 {}
 T {REFERENCE BRANCH AND BETA HELPER} 160 -560 0 0 0.3 0.3 {}
 T {TAILS} 1000 -560 0 0 0.3 0.3 {}
+T {START-UP PULL-DOWN} -340 140 0 0 0.3 0.3 {}
+T {The rising bias_en couples kick high through CKICK, and MKICK pulls pgate down at a few hundred uA in place of the 100 uA of IREF. MSENSE copies the mirror current once pgate nears its level, and MSTOP, mirrored from MSINK, then clears kick. RKICK bleeds kick to VSS, so no current flows in power-down or after the start.} -340 170 0 0 0.15 0.15 {}
+T {2.5 um: 0.3 to 0.7 mA at the kick peak} -340 420 0 0 0.15 0.15 {}
+T {10 x 10 um, about 0.15 pF: kick rises to two thirds of bias_en} -140 420 0 0 0.15 0.15 {}
+T {rppd 0.5 x 40 um, about 20 kohm: kick lasts at most a few ns} 40 420 0 0 0.15 0.15 {}
+T {4 um at the mirror length: 10 uA once settled} 240 420 0 0 0.15 0.15 {}
+T {long diode, so a few uA give MSTOP its gate} 420 420 0 0 0.15 0.15 {}
+T {forty times MSINK: clears kick within a few hundred ps} 600 420 0 0 0.15 0.15 {}
 T {minimum size, only holds pgate at VCC in power-down} -380 -340 0 0 0.15 0.15 {}
 T {unit device, 100 uA; 0.3 um keeps pgate light} -60 -500 0 0 0.15 0.15 {}
 T {about 20 mV drop at 100 uA, tt} -60 -200 0 0 0.15 0.15 {}
-T {85 um: 212 uA into QR, so 1.7 mA a tail} 240 -500 0 0 0.15 0.15 {}
+T {100 um: 250 uA into QR, so 2 mA a tail, for 0.5 V of swing at slow process, 1.4 V and 85 C} 240 -500 0 0 0.15 0.15 {}
 T {minimum size, holds the reference node low in power-down} 240 -200 0 0 0.15 0.15 {}
 T {reference instance, same size, current and emitter switch as each tail instance} 240 -50 0 0 0.15 0.15 {}
 T {PMOS follower: the reference node sits one Vbe less a VSG above VSS, about 0.35 V, so QR and the tails share their VCE and the node stays far below VCC at slow_cold} 500 -500 0 0 0.15 0.15 {}
-T {300 uA pull-up on the base line; the follower only sinks} 500 -350 0 0 0.15 0.15 {}
+T {150 uA pull-up on the base line, some ten times the bases' current; half the former width takes 18 um2 of gate off pgate} 500 -350 0 0 0.15 0.15 {}
 T {26 x 26 um cmim, about 1 pF: dominant pole of the helper loop} 500 -200 0 0 0.15 0.15 {}
 T {Eight instances an element, each drawn on its own because the kit draws each area separately. core_en opens each emitter on its own NMOS, so the bases stay on the settled base line and the tails start without charging it. The switch's 20 mV also degenerates each instance.} 1000 -520 0 0 0.15 0.15 {}
 T {4 um: about 90 ohm, 20 mV at 212 uA} 1000 -80 0 0 0.15 0.15 {}
@@ -43,7 +51,7 @@ C {lab_pin.sym} -80 -280 0 1 {name=l9 lab=pgate}
 C {lab_pin.sym} -120 -250 0 0 {name=l10 lab=bias_en_n}
 C {lab_pin.sym} -80 -220 0 1 {name=l11 lab=IREF}
 C {lab_pin.sym} -80 -250 0 1 {name=l12 lab=VCC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MR l=0.3u w=85u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MR l=0.3u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l13 lab=VCC}
 C {lab_pin.sym} 180 -400 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 220 -370 0 1 {name=l15 lab=ref}
@@ -68,7 +76,7 @@ C {lab_pin.sym} 580 -430 0 1 {name=l29 lab=base}
 C {lab_pin.sym} 540 -400 0 0 {name=l30 lab=ref}
 C {lab_pin.sym} 580 -370 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 580 -400 0 1 {name=l32 lab=base}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -280 0 0 {name=MPB l=0.3u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -280 0 0 {name=MPB l=0.3u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -310 0 1 {name=l33 lab=VCC}
 C {lab_pin.sym} 540 -280 0 0 {name=l34 lab=pgate}
 C {lab_pin.sym} 580 -250 0 1 {name=l35 lab=base}
@@ -99,3 +107,29 @@ C {lab_pin.sym} 1320 -180 0 1 {name=l54 lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 -180 0 0 {name=RG w=0.5e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -210 0 1 {name=l55 lab=core_en}
 C {lab_pin.sym} 800 -150 0 1 {name=l56 lab=core_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 340 0 0 {name=MKICK l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 310 0 1 {name=l57 lab=pgate}
+C {lab_pin.sym} -320 340 0 0 {name=l58 lab=kick}
+C {lab_pin.sym} -280 370 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} -280 340 0 1 {name=l60 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -100 340 0 0 {name=CKICK model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -100 310 0 1 {name=l61 lab=bias_en}
+C {lab_pin.sym} -100 370 0 1 {name=l62 lab=kick}
+C {sg13g2_pr/rppd.sym} 80 340 0 0 {name=RKICK w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 310 0 1 {name=l63 lab=kick}
+C {lab_pin.sym} 80 370 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 340 0 0 {name=MSENSE l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 310 0 1 {name=l65 lab=VCC}
+C {lab_pin.sym} 260 340 0 0 {name=l66 lab=pgate}
+C {lab_pin.sym} 300 370 0 1 {name=l67 lab=sense}
+C {lab_pin.sym} 300 340 0 1 {name=l68 lab=VCC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 340 0 0 {name=MSINK l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 310 0 1 {name=l69 lab=sense}
+C {lab_pin.sym} 440 340 0 0 {name=l70 lab=sense}
+C {lab_pin.sym} 480 370 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 480 340 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 340 0 0 {name=MSTOP l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 310 0 1 {name=l73 lab=kick}
+C {lab_pin.sym} 620 340 0 0 {name=l74 lab=sense}
+C {lab_pin.sym} 660 370 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 660 340 0 1 {name=l76 lab=VSS}

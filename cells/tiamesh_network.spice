@@ -41,10 +41,13 @@ Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale
 * The taps of A+ and B+ are joined, and so are those of A- and B-, through rtap. The coupling
 * testbench raises rtap to open the taps.
 * Resistors are silent in a transient, so the lines' thermal noise enters as a seeded random
-* current at each collector, noise_sigma per 0.5 ps sample from noise_delay on (0 A by default).
+* current at each collector, noise_sigma per 2 ps sample. Four samples a cycle still reach f0,
+* and the steps stay long where nothing else moves. ngspice 45 gives no output at all from a
+* trrandom source with a delay, so noise_delay is 0 to switch the noise on and 1 s (the
+* default) to keep its breakpoints out of every other transient.
 .subckt tiamesh_network ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm vss tap_p tap_n
 + detune=0.005 k_detune=0.88 rtap=1m z0=30 zf=155 phi_slot=5 phi_base=68.3 theta_beyond=21.5
-+ f0=125e9 q=10 noise_sigma=0 noise_delay=0
++ f0=125e9 q=10 noise_sigma=0 noise_delay=1
 .param w0 = {2*3.14159265358979*f0}
 .param scale_b = {1/(1 + detune/k_detune)}
 Xap ca_p tap_ap cm fa_p vss tiamesh_half z0={z0} zf={zf} phi_slot={phi_slot} phi_base={phi_base}
@@ -61,8 +64,8 @@ Rtap_an tap_an tap_n {rtap}
 Rtap_bn tap_bn tap_n {rtap}
 
 * LINE NOISE
-Ina_p vss ca_p trrandom(2 0.5p {noise_delay} {noise_sigma} 0)
-Ina_n vss ca_n trrandom(2 0.5p {noise_delay} {noise_sigma} 0)
-Inb_p vss cb_p trrandom(2 0.5p {noise_delay} {noise_sigma} 0)
-Inb_n vss cb_n trrandom(2 0.5p {noise_delay} {noise_sigma} 0)
+Ina_p vss ca_p trrandom(2 2p {noise_delay} {noise_sigma} 0)
+Ina_n vss ca_n trrandom(2 2p {noise_delay} {noise_sigma} 0)
+Inb_p vss cb_p trrandom(2 2p {noise_delay} {noise_sigma} 0)
+Inb_n vss cb_n trrandom(2 2p {noise_delay} {noise_sigma} 0)
 .ends tiamesh_network

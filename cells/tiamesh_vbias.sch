@@ -14,9 +14,9 @@ above Vbe at 600 uA} 260 -130 0 0 0.15 0.15 {}
 T {one core instance at its
 own current, so Vbe tracks
 the core at equal density} 540 -130 0 0 0.15 0.15 {}
-T {about 2 pF, holds vb against
-the cores' base current and
-RF from the feed resistors} 810 -130 0 0 0.15 0.15 {}
+T {12 x 12 um, about 0.2 pF: the
+bases' DC blocks already hold vb
+at RF, and 2 pF took 4 ns to charge} 810 -130 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -260 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -300 -230 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -200 0 0 {name=p3 lab=pgate}
@@ -55,8 +55,8 @@ C {lab_pin.sym} 580 -170 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -200 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 850 -200 0 0 {name=CD
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=12e-6
+l=12e-6
 m=1
 spiceprefix=X
 }

@@ -11,14 +11,20 @@ SIZES = {
     "MR": dict(kind="pmos", w=100.0, l=0.3, ng=8),
     "MOFF": dict(kind="nmos", w=1.0, l=0.13, ng=1),
     "MF": dict(kind="pmos", w=40.0, l=0.13, ng=4),
-    "MPB": dict(kind="pmos", w=120.0, l=0.3, ng=12),
+    "MPB": dict(kind="pmos", w=60.0, l=0.3, ng=6),
+    "MSENSE": dict(kind="pmos", w=4.0, l=0.3, ng=1),
+    "MSINK": dict(kind="nmos", w=0.5, l=0.5, ng=1),
+    "MSTOP": dict(kind="nmos", w=20.0, l=0.5, ng=2),
+    "MKICK": dict(kind="nmos", w=2.5, l=0.13, ng=1),
     "MS": dict(kind="nmos", w=4.0, l=0.13, ng=2),     # MSA, MSB, MSR and their dummies
     "RG": dict(kind="rppd", w=0.5, l=9.0),
     "RB": dict(kind="rppd", w=0.5, l=4.0),            # R1 and R2 of each element
+    "RKICK": dict(kind="rppd", w=0.5, l=40.0),
     "RS": dict(kind="rsil", w=2.0, l=7.0),            # R3 of each element
     "CE": dict(kind="cmim", w=14.0, l=14.0),          # C1 and C2 of each element
     "CS": dict(kind="cmim", w=8.0, l=8.0),            # C3 of each element
     "CC": dict(kind="cmim", w=26.0, l=26.0),
+    "CKICK": dict(kind="cmim", w=10.0, l=10.0),
 }
 
 # Tail row from left to right, QR on the axis and a dummy at each end.
@@ -259,8 +265,10 @@ stack(-3.5, -10.6, M3, M4)
 
 # BIAS FLOORPLAN
 # The tallest MOS sets the row, so the bias lines above it stay clear when a width changes.
-LINE = {"bias_en": -9.6, "core_gate": -10.6, "base": -11.6, "pgate": -12.6, "bias_en_n": -13.6, "ref": -14.4}
-BIAS_KEYS = ("MSW", "MPU", "MD", "MR", "MPB", "MF", "MOFF")
+# sense and kick reuse the core_gate and base tracks right of MF.
+LINE = {"bias_en": -9.6, "core_gate": -10.6, "base": -11.6, "pgate": -12.6, "bias_en_n": -13.6, "ref": -14.4,
+        "sense": -10.6, "kick": -11.6}
+BIAS_KEYS = ("MSW", "MPU", "MD", "MR", "MPB", "MSENSE", "MF", "MOFF", "MSINK", "MSTOP", "MKICK")
 BIAS_Y = LINE["ref"] - 1.2 - max(mos_height(key) for key in BIAS_KEYS)
 CCW, CCL = SIZES["CC"]["w"], SIZES["CC"]["l"]
 cc_top = BIAS_Y - 3.6
@@ -362,28 +370,40 @@ md = Mos("MD", mr.x0 - 2.0 - mos_width("MD"), BIAS_Y)
 mpu = Mos("MPU", md.x0 - 2.0 - mos_width("MPU"), BIAS_Y)
 msw = Mos("MSW", mpu.x0 - 2.0 - mos_width("MSW"), BIAS_Y)
 mpb = Mos("MPB", mr.x0 + mr.width + 2.0, BIAS_Y)
-mf = Mos("MF", mpb.x0 + mpb.width + 4.2, BIAS_Y)
+msense = Mos("MSENSE", mpb.x0 + mpb.width + 2.0, BIAS_Y)
+mf = Mos("MF", msense.x0 + msense.width + 4.2, BIAS_Y)
 moff = Mos("MOFF", mf.x0 + mf.width + 2.7, BIAS_Y)
 
+# start-up pull-down beside MOFF
+msink = Mos("MSINK", moff.x0 + moff.width + 3.0, BIAS_Y)
+mstop = Mos("MSTOP", msink.x0 + msink.width + 2.0, BIAS_Y)
+mkick = Mos("MKICK", mstop.x0 + mstop.width + 2.0, BIAS_Y)
+
 # wells and taps
-vcc_right = mpb.x0 + mpb.width
+vcc_right = msense.x0 + msense.width
 rect(NWELL, msw.x0 - 0.31, BIAS_Y - 1.71, vcc_right + 0.31, BIAS_Y + mr.height + 0.31)
 rect(NWELL, mf.x0 - 0.31, BIAS_Y - 1.71, mf.x0 + mf.width + 0.31, BIAS_Y + mf.height + 0.31)
 tap_row(mpu.x0 - 0.3, vcc_right, BIAS_Y, well=True)
 tap_row(mf.x0, mf.x0 + mf.width, BIAS_Y, well=True)
-tap_row(moff.x0 - 0.3, moff.x0 + moff.width + 1.8, BIAS_Y, well=False)
-for device in (mpu, md, mr, mpb, mf, moff):
+tap_row(moff.x0 - 0.3, mkick.x0 + mkick.width + 0.3, BIAS_Y, well=False)
+for device in (mpu, md, mr, mpb, msense, mf, moff, msink, mstop, mkick):
     device.tap_bar(device.sources())
 rect(M1, mf.x0 - 0.9, BIAS_Y - 1.3, mf.x0, BIAS_Y - 0.6)
 
 # bias lines
-horizontal(M3, LINE["bias_en"], mpu.x0 - 0.2, 1.9)
+ckick_x = msink.x0
+kick_plate_x = ckick_x + 3.0
+horizontal(M3, LINE["bias_en"], mpu.x0 - 0.2, kick_plate_x)
 rg_x = msw.x0 - 4.0
 horizontal(M3, LINE["core_gate"], rg_x - 0.2, -3.3)
 horizontal(M3, LINE["base"], 3.3, mf.x0 - 0.5)
-horizontal(M3, LINE["pgate"], msw.x0 + msw.width - 0.1, mpb.x0 + 0.9)
+horizontal(M3, LINE["pgate"], msw.x0 + msw.width - 0.1, mkick.x0 + 1.7)
 horizontal(M3, LINE["bias_en_n"], msw.x0 + 0.3, moff.x0 + 0.6)
 horizontal(M3, LINE["ref"], -0.3, moff.x0 + 1.6)
+sense_x = msense.x0 + msense.width + 0.6
+rk_x = mkick.x0 + mkick.width + 4.0
+horizontal(M3, LINE["sense"], sense_x - 0.3, mstop.x0 + 0.8)
+horizontal(M3, LINE["kick"], mstop.x0 + mstop.width + 0.3, rk_x + 0.3)
 
 
 def up(x, y_from, line, width=0.4):
@@ -432,6 +452,12 @@ mpb.bar(mpb.drains(), BIAS_Y + 5.0, x_to=mpb.x0 + mpb.width + 0.6)
 up(mpb.x0 + mpb.width + 0.6, BIAS_Y + 5.0, "base")
 lane(3.5, "base")
 
+# MSENSE: pgate on the gate, sense at the drain
+msense.gate_via(msense.x0 + 0.49)
+up(msense.x0 + 0.49, msense.gate_y, "pgate")
+msense.bar(msense.drains(), BIAS_Y + 2.0, x_to=sense_x)
+up(sense_x, BIAS_Y + 2.0, "sense")
+
 # MF: ref on the gate, base at the source and well, VSS at the drain
 mf_gate_x = mf.x0 + mf.width / 2
 stack(mf_gate_x, mf.gate_y, M1, M4)
@@ -449,6 +475,44 @@ moff.bar(moff.drains(), BIAS_Y + 0.5, x_to=moff.x0 + 1.4)
 up(moff.x0 + 1.4, BIAS_Y + 0.5, "ref")
 stack(moff.x0 + moff.width + 1.3, BIAS_Y - 0.95, M1, M5)
 rect(M5, 17.2, BIAS_Y - 1.3, moff.x0 + moff.width + 1.7, BIAS_Y + 5.4)
+
+# MSINK: diode on sense
+sink_x = msink.drains()[0]
+msink.bar(msink.drains(), BIAS_Y + 0.25)
+msink.gate_via(sink_x)
+up(sink_x, BIAS_Y + 0.25, "sense")
+
+# MSTOP: sense on the gate, kick at the drain
+mstop.gate_via(mstop.x0 + 0.5)
+up(mstop.x0 + 0.5, mstop.gate_y, "sense")
+mstop.bar(mstop.drains(), BIAS_Y + 5.0, x_to=mstop.x0 + mstop.width + 0.6)
+up(mstop.x0 + mstop.width + 0.6, BIAS_Y + 5.0, "kick")
+
+# MKICK: kick on the gate, pgate at the drain
+mkick.gate_via(mkick.x0 + 0.4)
+up(mkick.x0 + 0.4, mkick.gate_y, "kick")
+mkick.bar(mkick.drains(), BIAS_Y + 0.5, x_to=mkick.x0 + 1.4)
+up(mkick.x0 + 1.4, BIAS_Y + 0.5, "pgate")
+
+# RKICK straight down from kick to VSS
+rk_top = BIAS_Y + 12.0
+rk_bottom = rk_top - SIZES["RKICK"]["l"] - 0.56
+pcell("RKICK", rk_x - 0.25, rk_bottom + 0.28)
+cuts(0, rk_x, rk_top)
+up(rk_x, rk_top, "kick")
+stack(rk_x, rk_bottom, M1, M5)
+rect(M5, CCW / 2, rk_bottom - 0.4, rk_x + 0.4, rk_bottom + 0.4)
+
+# CKICK under the start-up row, top plate to bias_en, bottom plate to kick
+ckick_top = BIAS_Y - 3.6
+pcell("CKICK", ckick_x, ckick_top - SIZES["CKICK"]["l"])
+rect(TM1, kick_plate_x - 1.1, ckick_top - 1.0, kick_plate_x + 1.1, LINE["bias_en"])
+stack(kick_plate_x, LINE["bias_en"], M3, TM1)
+kick_x = mkick.x0 + mkick.width + 1.5
+lane(kick_x, "kick")
+vertical(M4, kick_x, BIAS_Y - 3.0, LINE["kick"])
+stack(kick_x, BIAS_Y - 2.8, M4, M5)
+rect(M5, kick_x - 0.4, ckick_top, kick_x + 0.4, BIAS_Y - 2.6)
 
 # RG from core_en up to core_gate
 rg_length = SIZES["RG"]["l"]

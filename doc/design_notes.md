@@ -176,3 +176,16 @@ within 3.4 ns at three times RG). The snubber cmim is now 8 x 8 um (0.1 pF) with
 25 ohm rsil. Peak VCE at fast process, 1.6 V, -20 C is then 1.533 V with MR 102 um and no
 overshoot, the swing at slow process, 85 C is 0.548 V, and the pair still locks at every corner
 that was run (tt, ss at -20 C and 85 C, ff at -20 C and 85 C).
+
+## Start-up noise with a delay never acted
+
+The wake testbench's noise sources started at 30 ns through the trrandom delay argument, and the
+oscillation was started by CLK's falling edge 5 ns after core_en instead. A small deck showed
+why: in ngspice 45 a trrandom source with any delay (1 ns or 10 ns) gives exactly 0 A for the
+whole run, while the same source with no delay gives the expected noise. A trrandom source also
+sets a breakpoint at every sample from its start, so a 0.5 ps source held the 152 ns pd
+transient to 0.1 ps steps. The line noise now sits in the lumped network as a 2 ps source at
+each collector with no delay, switched on by the macro's parameters (noise_delay = 0) in the
+wake testbench alone. Everywhere else noise_delay stays at 1 s, which keeps its breakpoints out.
+wake.tcl refuses a run with no noise before core_en, or whose swing has not left the noise
+floor within 2.5 ns of core_en.

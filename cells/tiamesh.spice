@@ -5,7 +5,7 @@
 .include $ROOT/cells/tiamesh_pair.spice
 
 .subckt tiamesh VCC VDD VSS IREF PD CLK READY detune=0.005 k_detune=0.88 noise_sigma=0
-+ noise_delay=0
++ noise_delay=1
 
 * INPUT CELLS
 xpd_in pd_in PD VDD VSS sg13g2_buf_1

@@ -3,7 +3,7 @@
 .include $ROOT/cells/tiamesh_network.spice
 
 .subckt tiamesh_pair VCC VSS IREF bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n
-+ detune=0.005 k_detune=0.88 rtap=1m noise_sigma=0 noise_delay=0
++ detune=0.005 k_detune=0.88 rtap=1m noise_sigma=0 noise_delay=1
 xcore VCC VSS IREF bias_en bias_en_n core_en vb pgate ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n
 + tiamesh_core
 xvbias VCC VSS pgate vb tiamesh_vbias

@@ -8,9 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 LEAVES := tiamesh_osc tiamesh_mirror tiamesh_vbias
 
-.PHONY: all cells wake test tcl-test signoff plots clean
+.PHONY: all cells wake test tcl-test signoff plots clean mismatch vce-mismatch crossings
 
-all: cells seq-syn seq-cosim
+all: cells seq-syn seq-cosim layout
 
 include rtl/seq.mk
 
@@ -52,6 +52,7 @@ tcl-test:
 
 signoff: all
 	signoff run signoff/tiamesh.toml
+	signoff run signoff/tiamesh_core.toml
 
 test: tcl-test signoff
 
@@ -60,3 +61,24 @@ plots: all
 
 clean:
 	rm -rf build
+
+# RECORDED RUNS
+# Outside CI: their results are recorded in doc/design_notes.md with these commands.
+MISMATCH_SAMPLES := 100
+
+mismatch: all
+	signoff sim signoff/tiamesh.toml pair --corner tt --at temp=27 --at vdd=1.5 --at detune=0.005 \
+	  --samples $(MISMATCH_SAMPLES) --out build/mismatch
+
+vce-mismatch: all
+	signoff sim signoff/tiamesh.toml pair --corner fast_hot --at temp=-20 --at vdd=1.6 --at detune=0.005 \
+	  --samples 10 --out build/vce_mismatch
+
+CROSSINGS := slow_cold:85:1.4 fast_hot:-20:1.6 fast_hot:85:1.4 slow_passives_fast:-20:1.4 fast_passives_slow:85:1.6
+
+crossings: all
+	@for crossing in $(CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr : ' '); \
+	  signoff sim tests/cases/crossings.toml pair bias loop pd --corner $$1 --at temp=$$2 --at vdd=$$3 \
+	    --at detune=0.005 --samples 0 --out build/crossings/$$1_$$2_$$3 || exit 1; \
+	done

@@ -32,7 +32,7 @@ Cquiet_b_n cb_n 0 {quiet_b}
 * START-UP NOISE
 * Thermal-level currents start the pair and are switched off at 1 ns, so that the window
 * measures the deterministic locked phase to 0.001 deg. Left on, they move the zero-detune
-* phase by about 0.0016 deg over the 4 ns window. The pair testbench keeps them on throughout.
+* phase by about 0.0016 deg over a 4 ns window. The pair testbench keeps them on throughout.
 * An ideal switch serves because a behavioural source gated in time stalled the transient.
 Ina_p 0 na_p trrandom(2 0.5p 0 {noise_sigma} 0)
 Ina_n 0 na_n trrandom(2 0.5p 0 {noise_sigma} 0)
@@ -116,7 +116,7 @@ alterparam detune=0
 reset
 option savecurrents
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) @q.xdut.xcore.xa.xq1.qnpn13g2[ic] @q.xdut.xcore.xa.xq2.qnpn13g2[ic]
-tran 0.1p 5.2n 0 0.1p
+tran 0.1p 4.2n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let vca = v(ca_p)
@@ -131,7 +131,7 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=0.01
   reset
   save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-  tran 0.1p 5.2n 0 0.1p
+  tran 0.1p 4.2n 0 0.1p
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_plus.dat vda vdb
@@ -139,7 +139,7 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=-0.01
   reset
   save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-  tran 0.1p 5.2n 0 0.1p
+  tran 0.1p 4.2n 0 0.1p
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_minus.dat vda vdb
@@ -147,7 +147,7 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=0.01
   reset
   save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-  tran 0.05p 5.2n 0 0.05p
+  tran 0.05p 4.2n 0 0.05p
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_half.dat vda vdb

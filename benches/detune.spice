@@ -15,6 +15,11 @@ Isearch_b cb_n cb_p dc 0 ac {search_ac}
 .csparam rtap_set={rtap}
 
 .control
+* The .csparam copies follow every reset, so the given values are kept in variables before
+* the search moves them.
+set detune_given = $&detune_set
+set rtap_given = $&rtap_set
+
 alterparam rtap=1g
 alterparam core_init=1
 alterparam k_detune=1
@@ -37,13 +42,15 @@ let im_a = imag(1/(v(ca_p)-v(ca_n)))
 let im_b = imag(1/(v(cb_p)-v(cb_n)))
 meas ac fa_minus when im_a=0 rise=1
 meas ac fb_minus when im_b=0 rise=1
+* A's lines keep their scale, so this is its resonance at the set detune as well.
+set resonance_a = $&fa_minus
 
 let tank_share = ($offset_plus - (fb_minus/fa_minus - 1))/0.02
 echo "k_detune = $&tank_share"
 
 alterparam k_detune=$&tank_share
-alterparam detune=$&detune_set
-alterparam rtap=$&rtap_set
+alterparam detune=$detune_given
+alterparam rtap=$rtap_given
 alterparam core_init=0
 alterparam search_ac=0
 reset

@@ -48,7 +48,7 @@ alterparam noise_sigma=$&sigma
 reset
 
 save v(ca_p) v(ca_n) v(port)
-tran 0.1p 3.5n 0 0.1p
+tran 0.1p 3n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vport = v(port)
 wrdata harmonic.dat vda vport

@@ -1,7 +1,8 @@
 tiamesh out-of-phase kick testbench
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
-.param detune=0.005 noise_sigma=0
+.param detune=0.005 noise_sigma=0 rtap=1m k_detune=0.88 core_init=0 search_ac=0
+.param drive_freq=125e9 drive_amp=48m hold=0.7n tank_r=50 tank_q=5
 
 * SUPPLY AND REFERENCE
 Vcc vcc 0 {vdd}
@@ -10,21 +11,39 @@ xsink iref 0 bench_iref_sink
 * ENABLES
 * The bias is on from the operating point; the tails start at 100 ps.
 Vbias_src bias_src 0 {vdd}
-Vcore_src core_src 0 pulse(0 {vdd} 100p 50p 50p 100n 200n)
+Vcore_src core_src 0 pulse({core_init*vdd} {vdd} 100p 50p 50p 100n 200n)
 xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
 
 * DEVICE UNDER TEST
 xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
-+ detune={detune}
++ detune={detune} rtap={rtap} k_detune={k_detune}
+.include $ROOT/benches/detune.spice
 
-* OUT-OF-PHASE KICK
-* Opposite current pulses start A and B in antiphase, well above the noise, at 600 ps, when
-* the tails are on and the noise-born oscillation is still small. An .ic would not serve
-* because the collectors are shorted to the common node through the line inductors.
-Ika_p 0 ca_p pulse(0 4m 600p 5p 5p 10p 100n)
-Ika_n ca_n 0 pulse(0 4m 600p 5p 5p 10p 100n)
-Ikb_p cb_p 0 pulse(0 4m 600p 5p 5p 10p 100n)
-Ikb_n 0 cb_n pulse(0 4m 600p 5p 5p 10p 100n)
+* ANTIPHASE HOLD
+* A sine at A's own small-signal resonance drives A's collectors against B's from core_en
+* until core_en delayed by hold, and is then released. The joined taps load the antiphase
+* mode with about 25 ohm differential at f0, so the drive is 48 mA, some 20 times a tail.
+* It holds the antiphase swing above the free-running one, which keeps the in-phase mode
+* from growing under the drive.
+Ecopy enable_copy 0 core_en 0 1
+Tdelay enable_copy 0 release 0 z0=50 td={hold}
+Rrelease release 0 50
+
+* Ideal switches gate the sine, because a behavioural source gated in time stalled a transient
+* of this pair. A switched step of 48 mA stalled an HBT at slow_cold, so the switches feed a
+* tank of Q 5 at the drive frequency, which turns the drive on and off over about 13 ps. Its
+* loss is a noiseless conductance, so it adds nothing to the .noise run that sizes the noise.
+.model enable_switch sw vt={vdd/2} vh=0.05 ron=1m roff=1e12
+.model release_switch sw vt={-vdd/2} vh=0.05 ron=1m roff=1e12
+Vdrive drive_src 0 sin(0 1 {drive_freq})
+Rdrive drive_src drive_on 1k
+Son drive_on drive_held core_en 0 enable_switch
+Soff drive_held tank 0 release release_switch
+Gtank_loss tank 0 tank 0 {1/tank_r}
+Ctank tank 0 {tank_q/(2*3.14159265358979*drive_freq*tank_r)}
+Ltank tank 0 {tank_r/(2*3.14159265358979*drive_freq*tank_q)}
+Ghold_a ca_n ca_p tank 0 {drive_amp*(1k + tank_r)/tank_r}
+Ghold_b cb_p cb_n tank 0 {drive_amp*(1k + tank_r)/tank_r}
 
 * START-UP NOISE
 * Seeded Gaussian currents at the tank's thermal level, one source a collector.
@@ -42,20 +61,26 @@ set numdgt=12
 
 * thermal level at a collector, tails off
 noise v(ca_p) Ina_p lin 1 125e9 125e9
-setplot noise1
+* The noise plot's name depends on the analyses before it, so its value is kept in a variable.
 let vn = onoise_spectrum
+set noise_density = $&vn
 ac lin 1 125e9 125e9
 let zc = mag(v(ca_p))
-let sigma = noise1.vn/zc*sqrt(1/(2*0.5e-12))
-print noise1.vn zc sigma
+let sigma = $noise_density/zc*sqrt(1/(2*0.5e-12))
+print zc sigma
 alterparam noise_sigma=$&sigma
+
+* drive at A's small-signal resonance from the detune search
+echo "drive_freq_hz = $resonance_a"
+alterparam drive_freq=$resonance_a
 reset
 
-save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en)
-tran 0.1p 3.5n 0 0.1p
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(release)
+tran 0.1p 3.2n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let core_en = v(core_en)
-wrdata kick.dat vda vdb core_en
+let release = v(release)
+wrdata kick.dat vda vdb core_en release
 .endc
 .end

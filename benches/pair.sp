@@ -46,7 +46,7 @@ reset
 
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(xdut.xcore.ea) v(xdut.xcore.eb)
 + v(xdut.xcore.xm.emitter_a0) v(xdut.xcore.xm.emitter_b0)
-tran 0.1p 3.5n 0 0.1p
+tran 0.1p 3n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let core_en = v(core_en)

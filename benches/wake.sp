@@ -10,11 +10,12 @@ Vdd vdd 0 {vdd}
 xsink iref 0 bench_iref_sink
 
 * CLOCK AND POWER-DOWN
-* 100 MHz, and PD released at 10 ns, 2 ns before a rising clock edge, each with 50 ps edges
-* through 100 ohm.
+* 100 MHz, and PD released at 0.5 ns, 1.5 ns before the first rising clock edge, each with
+* 50 ps edges through 100 ohm. The line noise holds every step to 2 ps, so the run starts
+* the wake-up at once and ends soon after READY.
 Vclk_src clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 Rclk clk_src clk 100
-Vpd_src pd_src 0 pulse({vdd} 0 10n 50p 50p 1u 2u)
+Vpd_src pd_src 0 pulse({vdd} 0 0.5n 50p 50p 1u 2u)
 Rpd pd_src pd 100
 
 * MACRO
@@ -35,7 +36,7 @@ set numdgt=12
 save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(xdut.core_en) v(pd) v(ready) v(vcc)
 + v(vdd) i(vcc) i(vdd) v(xdut.xpair.xcore.ea) v(xdut.xpair.xcore.eb)
 + v(xdut.xpair.xcore.xm.emitter_a0) v(xdut.xpair.xcore.xm.emitter_b0)
-tran 1p 35n
+tran 1p 24n
 let vda = v(xdut.ca_p)-v(xdut.ca_n)
 let vdb = v(xdut.cb_p)-v(xdut.cb_n)
 let pd = v(pd)

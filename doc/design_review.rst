@@ -230,7 +230,13 @@ toy-pair run outside the project (two cubic negative conductances on a copy of t
        form has it leading. The closed form holds only for an element whose reactance does not
        move with its swing.
      - serious
-     - @L1@
+     - An element testbench measured the element's frequency against its swing (+1.15 GHz/V) and
+       its amplitude stiffness. A linear model of the pair built from those figures and the
+       network's own AC admittance predicts -0.0355 deg against -0.0289 deg measured: the sign
+       comes from the join of B's scaled lossy lines to A's, which gives B 13.6 uS more
+       conductance at +1 %, not from amplitude-to-phase conversion. Three recorded attempts
+       (base feed, VB, tail current) left the ratio between -0.79 and -0.92, so the row stays
+       open (design notes).
      - ``coupling`` closed_form_ratio, ``element`` (make element)
    * - L2
      - tail_vce_v was v(ea) to ground and included the drop of the core_en NMOS under each tail.
@@ -246,7 +252,9 @@ toy-pair run outside the project (two cubic negative conductances on a copy of t
      - serious
      - The line noise is a seeded current inside the lumped network, passed down from the
        macro's parameters. wake.tcl refuses a run with no noise before core_en or whose swing
-       has not left the floor within 2.5 ns of core_en. @L3@
+       has not left the floor within 2.5 ns of core_en. The line noise was silent because ngspice 45 gives no output from a trrandom
+       source with a delay. The bias now settles in 4.5 to 6.8 ns from bias_en, with a
+       limited pull-down on pgate at start-up and a smaller vb cmim.
      - ``wake`` startup_ns (row wake_startup), ``bias`` settle_ns (row bias_settle), Tcl tests
        wake-2.9 and wake-2.10
    * - L4
@@ -254,29 +262,35 @@ toy-pair run outside the project (two cubic negative conductances on a copy of t
        fast_hot, read with both elements running through the common node.
      - serious
      - Each element is measured alone, the other held off by 10 pF at each collector. Every
-       testbench of the pair sets k_detune from its own corner's resonance search. @L4@
+       testbench of the pair sets k_detune from its own corner's resonance search. The realised ratio is 0.976 at slow_cold and 0.972 at fast_hot
+       (schematic).
      - ``coupling`` offset_ratio (row detune_offset)
    * - L5
      - Peak VCE at fast process, 1.6 V, -20 C read 1.567 V, set by a start-up overshoot of
        the swing (1.026 V against 0.896 V settled), with up to 35 mV more under mismatch.
      - serious
-     - @L5@
+     - The 0.29 pF snubber cmim was a charge reservoir that made the swing overshoot
+       while the emitter rose by 0.16 V. At 0.1 pF the overshoot is gone (design notes).
      - ``pair`` vce_peak_v (row vce_peak), ``wake`` vce_peak_v (row wake_vce_peak)
    * - L6
      - Swing at slow process, 1.4 V, 85 C was 0.40 to 0.46 V, under the 0.5 V row.
      - serious
-     - @L6@
+     - Tail current raised by 18 % (MR 100 um), which the smaller snubber allows
+       without raising peak VCE past its row.
      - ``pair`` swing_v (row swing_hot), ``wake`` swing_at_ready_v (row function_hot)
    * - L7
      - The 5 % reference step is filtered by pgate, so the overshoot row could not fail.
      - minor
-     - @L7@
+     - Tian's loop break in a copy of the netlist: phase margin 79.6 to 80.8 deg,
+       crossover 452 to 513 MHz (schematic).
      - ``loop`` phase_margin_deg (row bias_margin)
    * - L8
      - The kick's odd-mode peak was 5 % of the swing and died within 60 ps, so a pair with a
        stable antiphase state would pass.
      - serious
-     - @L8@
+     - The kick testbench holds the pair in antiphase at full swing with antiphase
+       currents at the corner's resonance, then releases it, and refuses a run that did not
+       reach that state.
      - ``kick`` phase_deg (row kick)
 
 Review of the loop-break ports
@@ -321,5 +335,6 @@ read the change before design work and found the faults below, so the ports were
      - Shrinking the 1 pF reference cmim would not speed the bias up (12.9 ns against 12.8 ns
        at tt). pgate slews on 100 uA into about 1.5 pF, and vb charges a 2 pF cmim.
      - serious
-     - @P4@
+     - CC is kept. pgate is pulled down at start-up by a limited pull-down that a copy of
+       the mirror current ends, MPB is halved and the vb cmim is 0.2 pF.
      - ``bias`` settle_ns (row bias_settle)

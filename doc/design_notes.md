@@ -189,3 +189,62 @@ each collector with no delay, switched on by the macro's parameters (noise_delay
 wake testbench alone. Everywhere else noise_delay stays at 1 s, which keeps its breakpoints out.
 wake.tcl refuses a run with no noise before core_en, or whose swing has not left the noise
 floor within 2.5 ns of core_en.
+
+## Closed form: the cause of the sign, and three attempts
+
+The element testbench (`make element`: one element with the taps open, the other held off by
+10 pF at each collector, and bench steps of in-phase conductance and quadrature capacitance at
+its collectors) gave, at tt on the schematic of the landed design: f0 124.55 GHz, 0.718 V of
+swing, a frequency that rises with swing by +1.15 GHz/V, an amplitude stiffness dG/dA of
+2.59 mS/V, dG/df of 0.0031 mS/GHz and a susceptance slope of 53.1 fF (loaded Q 9.2). We
+linearised each element about its free-running state, added the joined taps as the network's
+own 2 x 2 admittance from an AC run, and solved the locked state for both amplitudes, the
+frequency and the phase. With the ideal join of the reference paper (High-Power Radiation at
+1 THz in Silicon, Appendix) this reduces to the closed form when the element is a hard limiter
+with no amplitude-to-phase term. Amplitude-to-phase conversion acts only through a factor of
+1.007 here, and the sign would need about -170 GHz/V to reverse, so the earlier explanation
+does not hold. The cause is the join itself: scaling B's lossy lines and joining them to A's
+gives B 13.6 uS more conductance at +1 % (0.6 % of the tank conductance), which moves the
+lossier element back by about 0.039 deg and outweighs the +0.028 deg of the rest. The model
+predicts -0.0355 deg against -0.0289 deg measured (differenced, coupling testbench), with the
+sign right. A 100 pF diagnostic capacitor at the common node left the phase negative, so the
+common-node feed is not the cause.
+
+Three attempts on the closed_form row, each a hand run of the coupling testbench's runs at tt
+on the schematic of the landed design (the half-step run not repeated):
+
+| Attempt | Change | df/dA (GHz/V) | Measured (deg) | Closed form (deg) | Ratio | Swing (V) |
+|---|---|---|---|---|---|---|
+| none | landed design | +1.15 | -0.0289 | +0.0315 | -0.919 | 0.698 |
+| 1 | base feed rppd R1, R2 4 to 8 um (about 4.4 kohm) | +1.30 | -0.0263 | +0.0286 | -0.920 | 0.711 |
+| 2 | VB lower, RR 3.6 to 5.4 um | +0.94 | -0.0271 | +0.0345 | -0.786 | 0.694 |
+| 3 | tail current +20 %, MR 85 to 102 um | +0.72 | -0.0302 | +0.0329 | -0.920 | 0.839 |
+
+The better ratio of attempt 2 comes only from its open-tap offset reading (1.10 % against
+1.14 % with one element alone), and the measured phase barely moved. The model puts a ratio of
+1 at about five times the amplitude stiffness, or at a conductance that rises by about
+0.035 mS per GHz, which needs a different element (feedback line length or impedance), not a
+bias. The row stays open with its best figure of -0.79.
+
+## Bias start-up
+
+The bias needed 12.8 ns at tt and up to 15.1 ns at slow process, 85 C, 1.6 V to settle within
+1 % from bias_en, and core_en can follow bias_en by as little as 10 ns. Shrinking the 1 pF
+reference cmim changed nothing. pgate slewed on the 100 uA of IREF into about 1.5 pF of PMOS
+gate, and MV's gate-drain capacitance, in triode near 0.3 V, was multiplied by vb's own
+response. An MV at 0.13 um took the load off but moved VB by -145 mV at slow_cold and +118 mV
+at fast_hot, so it stayed at 0.3 um. A pull-down on pgate timed by an RC alone overshot the
+tails 2.4 times at fast_hot and was too weak at slow_cold. The pull-down now stops when a copy
+of the mirror current (MSENSE into MSINK) turns on MSTOP, MPB is halved, and the vb cmim is
+0.2 pF. settle_ns is 4.5 ns at tt, 6.6 ns at slow_cold and 6.8 ns at fast_hot (bias
+testbench, schematic).
+
+## The helper loop cannot be broken at a port
+
+Splitting MF's gate into its own port of the core, strapped one level up, would have left the
+gate open in the only drawn cell, which still passes LVS, and a testbench that forgot the strap
+ran with the gate floating and no ngspice error. The loop testbench instead moves the gate in
+its own copy of the netlist, and fails unless it finds exactly one gate on the reference net
+and the tail current matches the unbroken netlist within 10 %. In the reviewer's hand deck the
+Tian current term had the wrong sign, which a small controlled-source loop with a known return
+ratio showed.

@@ -15,7 +15,12 @@ Vcore_src core_src 0 pulse({core_init*vdd} {vdd} 100p 50p 50p 100n 200n)
 xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
 
 * DEVICE UNDER TEST
-xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
+* The pair as tiamesh_pair joins it, with a 0 V sense in A's positive collector, whose current
+* is the collector current of the two HBTs there.
+xdut vcc 0 iref bias_en bias_en_n core_en vb pgate ca_p_core ca_n fa_p fa_n cb_p cb_n fb_p fb_n
++ tiamesh_core
+Vsense_ca ca_p ca_p_core 0
+xperiphery vcc 0 pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
 + detune={detune} rtap={rtap} k_detune={k_detune}
 .include $ROOT/benches/detune.spice
 
@@ -109,18 +114,15 @@ wrdata alone_b_minus.dat vdb
 alterparam quiet_a=1a
 
 * Rtank in the locked pair at zero detune, and the phase floor
-* Device currents in a transient need savecurrents, set after each reset (which drops it) and
-* ahead of the save list, and not in .options, where it stops the noise analysis.
 alterparam rtap=1m
 alterparam detune=0
 reset
-option savecurrents
-save v(ca_p) v(ca_n) v(cb_p) v(cb_n) @q.xdut.xcore.xa.xq1.qnpn13g2[ic] @q.xdut.xcore.xa.xq2.qnpn13g2[ic]
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n) i(vsense_ca)
 tran 0.1p 4.2n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let vca = v(ca_p)
-let ica = @q.xdut.xcore.xa.xq1.qnpn13g2[ic]+@q.xdut.xcore.xa.xq2.qnpn13g2[ic]
+let ica = i(vsense_ca)
 wrdata locked_zero.dat vda vdb vca ica
 
 * CLOSED-FORM COMPARISON

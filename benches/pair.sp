@@ -14,7 +14,11 @@ Vcore_src core_src 0 pulse({core_init*vdd} {vdd} 100p 50p 50p 100n 200n)
 xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
 
 * DEVICE UNDER TEST
-xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
+* The pair as tiamesh_pair joins it, with the core at the top level so that the tail probes
+* reach the extracted core.
+xdut vcc 0 iref bias_en bias_en_n core_en vb pgate ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n
++ tiamesh_core
+xperiphery vcc 0 pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
 + detune={detune} rtap={rtap} k_detune={k_detune}
 .include $ROOT/benches/detune.spice
 
@@ -44,18 +48,18 @@ print zc sigma
 alterparam noise_sigma=$&sigma
 reset
 
-save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(xdut.xcore.ea) v(xdut.xcore.eb)
-+ v(xdut.xcore.xm.emitter_a0) v(xdut.xcore.xm.emitter_b0)
+save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(xdut.ea) v(xdut.eb)
++ v(xdut.xm.emitter_a0) v(xdut.xm.emitter_b0)
 tran 0.1p 3n 0 0.1p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let core_en = v(core_en)
-let vce_a_p = v(ca_p)-v(xdut.xcore.ea)
-let vce_a_n = v(ca_n)-v(xdut.xcore.ea)
-let vce_b_p = v(cb_p)-v(xdut.xcore.eb)
-let vce_b_n = v(cb_n)-v(xdut.xcore.eb)
-let vce_tail_a = v(xdut.xcore.ea)-v(xdut.xcore.xm.emitter_a0)
-let vce_tail_b = v(xdut.xcore.eb)-v(xdut.xcore.xm.emitter_b0)
+let vce_a_p = v(ca_p)-v(xdut.ea)
+let vce_a_n = v(ca_n)-v(xdut.ea)
+let vce_b_p = v(cb_p)-v(xdut.eb)
+let vce_b_n = v(cb_n)-v(xdut.eb)
+let vce_tail_a = v(xdut.ea)-v(xdut.xm.emitter_a0)
+let vce_tail_b = v(xdut.eb)-v(xdut.xm.emitter_b0)
 wrdata pair.dat vda vdb core_en vce_a_p vce_a_n vce_b_p vce_b_n vce_tail_a vce_tail_b
 .endc
 .end

@@ -33,9 +33,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
+* The core HBTs set peak VCE. Probes two levels down do not reach the extracted core, so the
+* tails' own VCE is read by the pair testbench.
 save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(xdut.core_en) v(pd) v(ready) v(vcc)
 + v(vdd) i(vcc) i(vdd) v(xdut.xpair.xcore.ea) v(xdut.xpair.xcore.eb)
-+ v(xdut.xpair.xcore.xm.emitter_a0) v(xdut.xpair.xcore.xm.emitter_b0)
 tran 1p 24n
 let vda = v(xdut.ca_p)-v(xdut.ca_n)
 let vdb = v(xdut.cb_p)-v(xdut.cb_n)
@@ -47,8 +48,6 @@ let vce_a_p = v(xdut.ca_p)-v(xdut.xpair.xcore.ea)
 let vce_a_n = v(xdut.ca_n)-v(xdut.xpair.xcore.ea)
 let vce_b_p = v(xdut.cb_p)-v(xdut.xpair.xcore.eb)
 let vce_b_n = v(xdut.cb_n)-v(xdut.xpair.xcore.eb)
-let vce_tail_a = v(xdut.xpair.xcore.ea)-v(xdut.xpair.xcore.xm.emitter_a0)
-let vce_tail_b = v(xdut.xpair.xcore.eb)-v(xdut.xpair.xcore.xm.emitter_b0)
-wrdata wake.dat vda vdb pd core_en ready power vce_a_p vce_a_n vce_b_p vce_b_n vce_tail_a vce_tail_b
+wrdata wake.dat vda vdb pd core_en ready power vce_a_p vce_a_n vce_b_p vce_b_n
 .endc
 .end

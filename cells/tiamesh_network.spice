@@ -34,6 +34,9 @@ Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale
 .ends tiamesh_half
 
 * NETWORK
+* The base line is 38 deg, shorter than the 68.3 deg that equation (3) gives for the bare HBT,
+* because the drawn base node carries about 7 fF of extracted wiring and cmim plate, as much as
+* 40 deg of a 155 ohm line. theta_beyond follows to keep f0 inside its row at fast process.
 * Element B's lines are scaled by 1/(1 + detune/k_detune), so B's free-running frequency sits
 * detune above A's. k_detune corrects for the core capacitance that the scaling cannot reach.
 * Its default is the share found at typical, and a testbench that can run an AC analysis sets
@@ -46,7 +49,7 @@ Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale
 * trrandom source with a delay, so noise_delay is 0 to switch the noise on and 1 s (the
 * default) to keep its breakpoints out of every other transient.
 .subckt tiamesh_network ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm vss tap_p tap_n
-+ detune=0.005 k_detune=0.88 rtap=1m z0=30 zf=155 phi_slot=5 phi_base=68.3 theta_beyond=21.5
++ detune=0.005 k_detune=0.88 rtap=1m z0=30 zf=155 phi_slot=5 phi_base=38 theta_beyond=24
 + f0=125e9 q=10 noise_sigma=0 noise_delay=1
 .param w0 = {2*3.14159265358979*f0}
 .param scale_b = {1/(1 + detune/k_detune)}

@@ -8,7 +8,7 @@ SIZES = {
     "MPU": dict(kind="pmos", w=1.0, l=0.13, ng=1),
     "MD": dict(kind="pmos", w=40.0, l=0.3, ng=4),
     "MSW": dict(kind="pmos", w=20.0, l=0.13, ng=2),
-    "MR": dict(kind="pmos", w=100.0, l=0.3, ng=8),
+    "MR": dict(kind="pmos", w=94.0, l=0.3, ng=8),
     "MOFF": dict(kind="nmos", w=1.0, l=0.13, ng=1),
     "MF": dict(kind="pmos", w=40.0, l=0.13, ng=4),
     "MPB": dict(kind="pmos", w=60.0, l=0.3, ng=6),
@@ -239,6 +239,12 @@ horizontal(M3, TAIL_A_Y, actives[0] - 0.5, actives[-1] + 0.5, 0.6)
 horizontal(M3, TAIL_B_Y, actives[0] - 0.5, actives[-1] + 0.5, 0.6)
 net_label("ea", M3, actives[0], TAIL_A_Y)
 net_label("eb", M3, actives[0], TAIL_B_Y)
+
+# one emitter of each tail, labelled for the testbenches' tail VCE probes
+first_a = next(x for x, kind in zip(columns, TAIL_ROW) if kind == "A")
+first_b = next(x for x, kind in zip(columns, TAIL_ROW) if kind == "B")
+net_label("xm.emitter_a0", M2, first_a, (SWITCH_Y + TAIL_Y) / 2)
+net_label("xm.emitter_b0", M2, first_b, (SWITCH_Y + TAIL_Y) / 2)
 
 # core_gate bars on each half, bridged over MSR on Metal3
 gate_y = switch.gate_y

@@ -41,7 +41,7 @@ layout-plot: build/layout/tiamesh_core.gds
 
 # MAIN JOB
 wake: all
-	signoff sim signoff/tiamesh.toml wake --corner tt
+	signoff sim signoff/tiamesh.toml wake --corner tt --at temp=27 --at vdd=1.5
 
 element: all
 	signoff sim signoff/tiamesh.toml element --corner tt
@@ -79,6 +79,8 @@ CROSSINGS := slow_cold:85:1.4 fast_hot:-20:1.6 fast_hot:85:1.4 slow_passives_fas
 crossings: all
 	@for crossing in $(CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr : ' '); \
-	  signoff sim tests/cases/crossings.toml pair bias loop pd --corner $$1 --at temp=$$2 --at vdd=$$3 \
-	    --at detune=0.005 --samples 0 --out build/crossings/$$1_$$2_$$3 || exit 1; \
+	  signoff sim tests/cases/crossings.toml bias loop pd --corner $$1 --at temp=$$2 --at vdd=$$3 \
+	    --samples 0 --out build/crossings/$$1_$$2_$$3_bias || exit 1; \
+	  signoff sim tests/cases/crossings.toml pair --corner $$1 --at temp=$$2 --at vdd=$$3 \
+	    --at detune=0.005 --samples 0 --out build/crossings/$$1_$$2_$$3_pair || exit 1; \
 	done

@@ -37,7 +37,7 @@ set numdgt=12
 * tails' own VCE is read by the pair testbench.
 save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(xdut.core_en) v(pd) v(ready) v(vcc)
 + v(vdd) i(vcc) i(vdd) v(xdut.xpair.xcore.ea) v(xdut.xpair.xcore.eb)
-tran 1p 24n
+tran 1p 23n
 let vda = v(xdut.ca_p)-v(xdut.ca_n)
 let vdb = v(xdut.cb_p)-v(xdut.cb_n)
 let pd = v(pd)

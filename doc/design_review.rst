@@ -270,13 +270,16 @@ toy-pair run outside the project (two cubic negative conductances on a copy of t
        the swing (1.026 V against 0.896 V settled), with up to 35 mV more under mismatch.
      - serious
      - The 0.29 pF snubber cmim was a charge reservoir that made the swing overshoot
-       while the emitter rose by 0.16 V. At 0.1 pF the overshoot is gone (design notes).
+       while the emitter rose by 0.16 V, and at 0.1 pF it is gone on the schematic. The ten
+       mismatch samples of the pair at fast process, 1.6 V, -20 C are a recorded make target
+       (make vce-mismatch), because CI time does not allow them.
      - ``pair`` vce_peak_v (row vce_peak), ``wake`` vce_peak_v (row wake_vce_peak)
    * - L6
      - Swing at slow process, 1.4 V, 85 C was 0.40 to 0.46 V, under the 0.5 V row.
      - serious
-     - Tail current raised by 18 % (MR 100 um), which the smaller snubber allows
-       without raising peak VCE past its row.
+     - Not met. Tail current raised by 10 % (MR 94 um), which the smaller snubber allows,
+       and the base line shortened to 38 deg for the drawn base node. Three recorded attempts
+       (design notes) leave the extracted core under 0.5 V there, and the rows stay open.
      - ``pair`` swing_v (row swing_hot), ``wake`` swing_at_ready_v (row function_hot)
    * - L7
      - The 5 % reference step is filtered by pgate, so the overshoot row could not fail.

@@ -7,11 +7,11 @@ set runs [file join $root build signoff]
 set scratch [file join $root build plots]
 file mkdir $scratch
 
-proc run_file {bench corner name} {
+proc run_file {bench folder name command} {
     global runs
-    set path [file join $runs tiamesh.sim.$bench spec $bench $corner $name]
+    set path [file join $runs tiamesh.sim.$bench spec $bench $folder $name]
     if {![file readable $path]} {
-        error "no $path: run 'signoff sim signoff/tiamesh.toml $bench --corner tt' first"
+        error "no $path: run '$command' first"
     }
     return $path
 }
@@ -25,19 +25,17 @@ proc write_columns {path rows} {
 }
 
 # WAKE-UP
-set waves [oscmeas::read [run_file wake tt wake.dat]]
+set waves [oscmeas::read [run_file wake tt_temp_27.0_vdd_1.5 wake.dat "make wake"]]
 set time [oscmeas::column $waves time]
 set rows {}
 foreach t $time a [oscmeas::column $waves vda] b [oscmeas::column $waves vdb] \
-        ready [oscmeas::column $waves ready] pd [oscmeas::column $waves pd] {
-    if {$t > 18e-9} {
-        lappend rows [list [expr {$t * 1e9}] $a $b $ready $pd]
-    }
+        core [oscmeas::column $waves core_en] ready [oscmeas::column $waves ready] {
+    lappend rows [list [expr {$t * 1e9}] [expr {max(abs($a), 1e-6)}] [expr {max(abs($b), 1e-6)}] $core $ready]
 }
 write_columns [file join $scratch wake.txt] $rows
 
 # LOCKED PHASE AGAINST THE CLOSED FORM
-set handle [open [run_file coupling tt post.log]]
+set handle [open [run_file coupling tt post.log "signoff sim signoff/tiamesh.toml coupling --corner tt"]]
 set figures [dict create]
 foreach line [split [read $handle] \n] {
     if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -63,15 +61,25 @@ set terminal pngcairo size 900,420 font ",10"
 set grid
 set key left top
 set output "@DOC@/wake.png"
-set title "Wake-up at tt, schematic (signoff sim, wake testbench)"
+set title "Wake-up at tt, extracted core (make wake)"
 set xlabel "time (ns)"
-set ylabel "V"
-set xrange [30:43]
-plot "@SCRATCH@/wake.txt" using 1:2 with lines title "element A, differential", \
-     "" using 1:3 with lines title "element B, differential", \
-     "" using 1:4 with lines lw 2 title "READY"
+set ylabel "|differential voltage| (V)"
+set logscale y
+set yrange [1e-5:2]
+set y2label "enable, READY (V)"
+set y2range [0:1.6]
+set y2tics
+set xrange [0:24]
+plot "@SCRATCH@/wake.txt" using 1:2 with lines title "element A", \
+     "" using 1:3 with lines title "element B", \
+     "" using 1:4 axes x1y2 with lines lw 2 title "core_en", \
+     "" using 1:5 axes x1y2 with lines lw 2 title "READY"
+unset logscale y
+unset y2tics
+unset y2label
+set yrange [*:*]
 set output "@DOC@/phase.png"
-set title "Locked phase of B against A at tt, schematic (signoff sim, coupling testbench)"
+set title "Locked phase of B against A at tt, extracted core (coupling testbench)"
 set xlabel "free-running offset of B, taps opened (%)"
 set ylabel "phase (deg)"
 set xrange [-1.2:1.2]

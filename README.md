@@ -20,7 +20,7 @@ leaves a small phase error.
           [tiamesh_vbias] --VB------+   [tiamesh_network: lines, taps, common node]   [tiamesh_seq]
                                                  |                                    |  |  |
                                               rsil feed                      bias_en core_en READY
-   tiamesh_core = osc A + osc B + mirror (drawn block, later)          kit buffers to the analog enables
+   tiamesh_core = osc A + osc B + mirror (drawn block)                 kit buffers to the analog enables
 ```
 
 ## Pins
@@ -41,46 +41,65 @@ within a gate delay.
 
 ## Results
 
-Every figure below comes from the schematic (xschem and SPICE netlists with junction areas and
-estimated wire loads), simulated in ngspice 45 by the testbench named in the last column. None
-comes from the model or an extracted layout, because neither exists yet. The runs are
-`signoff sim signoff/tiamesh.toml BENCH --corner CORNER`, and the worst over the three corners
-comes from `signoff run signoff/tiamesh.toml`.
+The signed-off figures come from the capacitance-extracted layout of tiamesh_core (drawn by
+`make layout`, DRC clean, LVS matched), with tiamesh_vbias and the sequencer's cells as
+schematics and the lumped network as its SPICE model, simulated in ngspice 45 by the testbench
+named in the last column. The extracted column is the worst over tt, slow_cold and fast_hot
+from `signoff run signoff/tiamesh.toml` (run of 2026-12-20, build/signoff/tiamesh). The schematic
+column is the worst from `signoff sim signoff/tiamesh.toml BENCH --schematic --samples 0`
+(build/schematic), where that run finished. The schematic has no wire loads now that the core
+is drawn, and the base line is sized for the drawn base node (about 7 fF), so the schematic
+swings less and runs faster than the layout. No figure comes from the model, which does not
+exist yet.
 
-| Figure | Limit | Result | Worst at | Testbench |
-|---|---|---|---|---|
-| Lock, phase at +-1 % detune | <= 10 deg | 0.043 deg | fast_hot, -1 % | pair |
-| Locked phase at 0.5 % detune | <= 3 deg (stretch 1 deg) | 0.029 deg | fast_hot | pair |
-| Locked phase, 10 mismatch seeds | <= 3 deg | 0.115 deg | tt, seed 5 | pair |
-| f0 | 110 to 140 GHz | 122.99 to 126.91 GHz | slow_cold | pair |
-| Differential swing, smaller element | >= 0.5 V | 0.600 V (0.697 V at tt) | slow_cold | pair |
-| Core enable to swing within 1 dB | <= 3 ns | 1.00 ns | slow_cold | pair |
-| Peak VCE at 1.6 V, -20 C and 85 C | < 1.6 V | 1.567 V | fast_hot, -20 C | pair |
-| Tail VCE, locked window | >= 0.25 V | 0.332 V | slow_cold | pair |
-| Out-of-phase kick, final phase | <= 10 deg | 0.029 deg | fast_hot | kick |
-| Locked phase over the closed form, +-1 % | 0.7 to 1.3 | -0.92 (missed, pending) | tt | coupling |
-| (Z0/Rtank)^2 | <= 2 | 0.020 (0.018 at tt, with Rtank 222 ohm, Z0 30 ohm, loaded Q 8.7) | slow_cold | coupling |
-| Second harmonic into 50 ohm | printed | -27.5 to -22.8 dBm | | harmonic |
-| Tail overshoot, 5 % IREF step | <= 10 % | below 0.001 % | tt | bias |
-| Swing at READY, typical | >= 0.5 V | 0.709 V | tt | wake |
-| Swing at READY | >= 0.5 V | 0.613 V | slow_cold | wake |
-| Phase at READY, 0.5 % detune | <= 3 deg | 0.018 deg | fast_hot | wake |
-| PD falling to READY | | 22.1 ns | tt | wake |
-| Supply power, locked and ready | <= 50 mW | 7.11 mW | tt | wake |
-| Power-down current, CLK running | <= 10 uA | 4.47 uA | fast_hot | pd |
+| Figure | Limit | Schematic | Extracted | Worst at (extracted) | Testbench |
+|---|---|---|---|---|---|
+| Lock, phase at +-1 % detune | <= 10 deg | 0.275 deg (slow_cold only) | 0.049 deg | slow_cold, +1 % | pair |
+| Locked phase at 0.5 % detune | <= 3 deg (stretch 1 deg) | 0.145 deg (slow_cold only) | 0.025 deg | fast_hot | pair |
+| Locked phase, 10 mismatch seeds | <= 3 deg | not run | 0.142 deg | tt, seed 1 | pair |
+| f0 | 110 to 140 GHz | 137.2 GHz (slow_cold) | 126.6 to 130.1 GHz | fast_hot | pair |
+| Differential swing, smaller element | >= 0.5 V | 0.282 V (slow_cold, missed) | 0.530 V (0.634 V at tt) | slow_cold | pair |
+| Core enable to swing within 1 dB | <= 3 ns | 0.81 ns (slow_cold) | 0.94 ns | slow_cold | pair |
+| Peak VCE at 1.6 V, -20 C and 85 C | < 1.6 V | 1.340 V (slow_cold) | 1.531 V | fast_hot, -20 C | pair |
+| Tail VCE across the tail HBT, locked window | >= 0.25 V | 0.288 V | 0.294 V (instantaneous minimum 0.274 V) | slow_cold | pair |
+| Swing at slow process, 1.4 V, 85 C | >= 0.5 V | not run | 0.422 V (missed, open) | slow_cold, 85 C | pair |
+| Locked phase over the closed form, +-1 % | 0.7 to 1.3 | not finished | not finished (time-out, open) | tt | coupling |
+| Realised offset over set detune | 0.95 to 1.05 | 0.996 (slow_cold) | 0.970 to 0.975 | slow_cold | coupling |
+| (Z0/Rtank)^2 | <= 2 | 0.119 (slow_cold, Rtank 87 ohm) | 0.029 (Rtank 176 ohm, loaded Q 8.3) | slow_cold | coupling |
+| Out-of-phase kick, final phase | <= 10 deg | not finished | 0.020 deg, released at 182 to 183 deg and 1.10 to 1.14 V | fast_hot | kick |
+| Second harmonic into 50 ohm | printed | -27.1 to -22.9 dBm | -25.2 to -20.9 dBm | | harmonic |
+| Bias settling from bias_en | <= 8 ns | 6.69 ns | 6.92 ns | slow_cold | bias |
+| Tail overshoot, 5 % IREF step | <= 10 % | below 0.001 % | below 0.001 % | fast_hot | bias |
+| Helper loop phase margin (Tian) | >= 45 deg | not run | 78.3 deg | fast_hot | loop |
+| Swing at READY, typical | >= 0.5 V | not run | 0.653 V | tt | wake |
+| Swing at READY | >= 0.5 V | not run | 0.551 V | slow_cold | wake |
+| Swing at READY, slow process, 1.4 V, 85 C | >= 0.5 V | not run | 0.426 V (missed, open) | slow_cold, 85 C | wake |
+| Phase at READY, 0.5 % detune | <= 3 deg | not run | 0.022 deg | slow_cold | wake |
+| Start-up inside the wake-up, from core_en | <= 3 ns | not run | 1.30 ns | slow_cold | wake |
+| Peak VCE inside the wake-up | < 1.6 V | not run | 1.497 V | fast_hot, -20 C | wake |
+| PD falling to READY | | not run | 21.6 ns | tt | wake |
+| Supply power, locked and ready | <= 50 mW | not run | 7.46 mW | tt | wake |
+| Power-down current, CLK running | <= 10 uA | not run | 4.45 uA | fast_hot | pd |
 
-The coupling testbench's own floor is 1.3e-8 deg at zero detune and its step error 0.0001 deg,
-both under 0.001 deg, so the closed-form comparison is resolved. The sign of the locked phase is
-opposite to the closed form's while the magnitudes agree within 8 %, and the row stays open.
-The design notes give the analysis under "Locked phase against the closed form". The model
-and the drawn core do not exist yet, so their rows and the planted faults stand in
-`signoff/pending`.
+The coupling testbench's own floor and half-step change stay under 0.001 deg at tt, so the
+closed-form comparison is resolved. The element of higher free-running frequency lags, against
+the closed form. The design notes give the analysis ("Closed form: the cause of the sign, and
+three attempts"): the join of B's scaled lossy lines to A's gives B more conductance, and no
+bias moved the ratio into its window, so the row stays open with its best figure. The swing at
+slow process, 1.4 V, 85 C stays under 0.5 V on the extracted core and is open too.
 
-The plots are from the typical runs of `signoff sim` (schematic), redrawn by `make plots`:
+The plots are from the typical runs on the extracted core, redrawn by `make plots` (`make wake`
+and `signoff sim signoff/tiamesh.toml coupling --corner tt` first). The wake-up plot shows the
+line noise before core_en on a log scale, the growth from it and READY:
 
 ![Wake-up](doc/wake.png)
 
 ![Locked phase](doc/phase.png)
+
+The drawn core, element A on the left, element B mirrored on the right, and the bias mirror with
+the interleaved tails on the axis (`make layout-plot`):
+
+![Layout](doc/layout.png)
 
 ## Use
 
@@ -88,15 +107,16 @@ Two commands do all the set-up and work on a fresh machine with the tools below:
 
 ```
 make wake    # builds everything, then the macro's wake-up at typical, printing its figures
-make test    # builds everything, runs the Tcl tests, then signoff run on signoff/tiamesh.toml
+make test    # builds everything, runs the Tcl tests, then signoff run on both configurations
 ```
 
 CI runs `bash .ci/run`, which installs its packages and runs `make test`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Icarus Verilog, Verilator, Yosys (with read_slang),
-tclsh 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+The project needs ngspice 45, xschem, KLayout, Icarus Verilog, Verilator, Yosys (with
+read_slang), tclsh 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command
 installed on the machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS
 is signed off. The run ends SIGNOFF OPEN while anything in `signoff/pending` is not yet met or
 not yet built. `make plots` redraws the PNG files in doc/ from the typical runs and needs
@@ -107,9 +127,10 @@ gnuplot.
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaves (tiamesh_osc, tiamesh_mirror, tiamesh_vbias) and SPICE levels above them |
+| layout/ | the KLayout script that draws tiamesh_core, and its plot script |
 | rtl/, syn/ | the sequencer in SystemVerilog, its co-simulation wrapper and its synthesis script |
 | benches/ | ngspice testbenches, one a testbench of signoff/tiamesh.toml |
 | meas/ | the Tcl measurement package and its drivers |
-| tests/ | Tcl tests (`tclsh tests/run_tcl.tcl`) and their inputs |
-| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | Tcl tests (`tclsh tests/run_tcl.tcl`), their inputs, the planted faults and the crossed-corner configuration |
+| signoff/ | the locked limits, the two configurations and the pending list |
 | doc/ | design review, design notes, plots |

@@ -248,3 +248,37 @@ its own copy of the netlist, and fails unless it finds exactly one gate on the r
 and the tail current matches the unbroken netlist within 10 %. In the reviewer's hand deck the
 Tian current term had the wrong sign, which a small controlled-source loop with a known return
 ratio showed.
+
+## The drawn base node detuned the feedback
+
+On the first extracted core (`signoff sim signoff/tiamesh.toml pair --corner C --at temp=T --at
+vdd=V --at detune=0.005 --samples 0`, MR 100 um) the pair did not start at slow process, 1.4 V,
+85 C, swung 1.14 V with peak VCE 1.766 V at fast process, 1.6 V, -20 C, and left 0.246 V across
+the tail HBTs at slow_cold. The extracted base node carries 6.9 fF (wiring and the DC-block cmim's
+bottom plate) against the 1 fF estimate, and a 155 ohm base line of 68 deg holds only 9.8 fF in
+all, so the extra load stood for about 40 deg of line and moved the feedback phase. Hand runs of
+the extracted deck with the base line shortened gave, at slow process and 85 C, no start at
+68.3 deg, 0.18 V at 50 deg and 0.46 V at 38 deg, with f0 at fast process rising to 137 GHz.
+Doubling the common-node feed resistance moved peak VCE by only 6 mV. With the base line at
+38 deg, theta_beyond at 24 deg and MR at 90 um, the extracted core gave 0.506 V of swing and
+0.295 V of tail VCE at slow_cold, and 1.522 V of peak VCE at fast process, 1.6 V, -20 C (f0
+130.8 GHz). MR is now 94 um, between the swing at slow_cold and peak VCE at fast process. The
+swing at slow process, 85 C stays under its row (0.397 V at MR 90 um).
+
+## The kick needed 48 mA to hold the antiphase state
+
+With the taps joined, the antiphase mode at f0 sees only about 25 ohm differential against
+about 410 ohm for the in-phase mode (AC at tt, tails on). Antiphase currents of 2 mA, about the
+tail current, gave 50 mV, and the in-phase mode grew under the drive, so kick.tcl refused the
+run. At 20 mA and 32 mA the in-phase mode still grew while the drive was on. The kick
+testbench now drives 48 mA at the corner's own resonance through a tank of Q 5, so the drive
+turns on and off over about 13 ps; a 48 mA step had stalled an HBT at the release at
+slow_cold. Held for 0.7 ns from core_en, both elements swing 1.1 to 1.2 V in antiphase, and
+0.15 ns after the release the in-phase mode has taken over.
+
+## The detune search left its own detune in place
+
+ngspice re-evaluates .csparam copies at every reset, so restoring the given detune and tap
+resistance from them after the search restored the search's last values (-1 % and open taps).
+The kick testbench showed it by printing both. The search now keeps the given values in
+ngspice variables before it moves them.

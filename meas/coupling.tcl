@@ -41,27 +41,7 @@ proc Typical {} {
 
 # Slope of Im(Ydiff) against angular frequency from the three-point AC file.
 proc SusceptanceSlope {path} {
-    if {![file readable $path]} {
-        error "no admittance file $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[lindex $lines 0 0] ne "frequency"} {
-        error "no frequency header in $path"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 3} {
-            error "bad line in $path: $line"
-        }
-        foreach field $line {
-            if {![string is double -strict $field]} {
-                error "bad number in $path: $line"
-            }
-        }
-        lappend rows $line
-    }
+    set rows [oscmeas::ac_rows $path admittance 3]
     if {[llength $rows] < 2} {
         error "too few points in $path"
     }

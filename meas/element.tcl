@@ -109,27 +109,7 @@ proc CDiv {a b} {
 # Differential impedances at both elements' collectors from one driven port, at freq by
 # linear interpolation: returns {za zb}.
 proc JoinColumn {path freq} {
-    if {![file readable $path]} {
-        error "no join file $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[lindex $lines 0 0] ne "frequency"} {
-        error "no frequency header in $path"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 5} {
-            error "bad line in $path: $line"
-        }
-        foreach field $line {
-            if {![string is double -strict $field]} {
-                error "bad number in $path: $line"
-            }
-        }
-        lappend rows $line
-    }
+    set rows [oscmeas::ac_rows $path join 5]
     foreach low [lrange $rows 0 end-1] high [lrange $rows 1 end] {
         set f0 [lindex $low 0]
         set f1 [lindex $high 0]

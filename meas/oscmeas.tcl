@@ -72,6 +72,33 @@ proc oscmeas::read {path} {
     return $result
 }
 
+# Rows of an AC file written by wrdata for complex vectors: frequency, then a real and an
+# imaginary column for each vector, width fields a row. what names the file in errors.
+proc oscmeas::ac_rows {path what width} {
+    if {![file readable $path]} {
+        error "no $what file $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [::read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0 0] ne "frequency"} {
+        error "no frequency header in $path"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != $width} {
+            error "bad line in $path: $line"
+        }
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                error "bad number in $path: $line"
+            }
+        }
+        lappend rows $line
+    }
+    return $rows
+}
+
 proc oscmeas::column {waves name} {
     if {![dict exists $waves $name]} {
         error "waveform column $name missing"

@@ -3,15 +3,15 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. me
 package require oscmeas
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set runs [file join $root build signoff]
+set runs [file join $root build signoff tiamesh spec]
 set scratch [file join $root build plots]
 file mkdir $scratch
 
-proc run_file {bench folder name command} {
+proc run_file {bench name} {
     global runs
-    set path [file join $runs tiamesh.sim.$bench spec $bench $folder $name]
+    set path [file join $runs $bench tt $name]
     if {![file readable $path]} {
-        error "no $path: run '$command' first"
+        error "no $path: run 'signoff run signoff/tiamesh.toml' first"
     }
     return $path
 }
@@ -25,7 +25,7 @@ proc write_columns {path rows} {
 }
 
 # WAKE-UP
-set waves [oscmeas::read [run_file wake tt_temp_27.0_vdd_1.5 wake.dat "make wake"]]
+set waves [oscmeas::read [run_file wake wake.dat]]
 set time [oscmeas::column $waves time]
 set rows {}
 foreach t $time a [oscmeas::column $waves vda] b [oscmeas::column $waves vdb] \
@@ -35,7 +35,7 @@ foreach t $time a [oscmeas::column $waves vda] b [oscmeas::column $waves vdb] \
 write_columns [file join $scratch wake.txt] $rows
 
 # LOCKED PHASE AGAINST THE CLOSED FORM
-set handle [open [run_file coupling tt post.log "signoff sim signoff/tiamesh.toml coupling --corner tt"]]
+set handle [open [run_file coupling post.log]]
 set figures [dict create]
 foreach line [split [read $handle] \n] {
     if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -61,7 +61,7 @@ set terminal pngcairo size 900,420 font ",10"
 set grid
 set key left top
 set output "@DOC@/wake.png"
-set title "Wake-up at tt, extracted core (make wake)"
+set title "Wake-up at tt, extracted core (signoff run, wake testbench)"
 set xlabel "time (ns)"
 set ylabel "|differential voltage| (V)"
 set logscale y
@@ -79,7 +79,7 @@ unset y2tics
 unset y2label
 set yrange [*:*]
 set output "@DOC@/phase.png"
-set title "Locked phase of B against A at tt, extracted core (coupling testbench)"
+set title "Locked phase of B against A at tt, extracted core (signoff run, coupling testbench)"
 set xlabel "free-running offset of B, taps opened (%)"
 set ylabel "phase (deg)"
 set xrange [-1.2:1.2]

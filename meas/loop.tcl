@@ -277,7 +277,9 @@ proc loop::ngspice {dir deck} {
         error "ngspice on $deck failed: $message (see [file join $dir $log])"
     }
     set output [Slurp $log]
-    if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $output line]} {
+    # A singular matrix that gmin stepping then resolves is no failure, and one it cannot
+    # resolve ends in a failed stepping or a no-convergence error.
+    if {[regexp -line {^.*(Error|error:|stepping failed|Timestep too small).*$} $output line]} {
         error "ngspice on $deck: $line (see [file join $dir $log])"
     }
     return $output

@@ -88,9 +88,9 @@ three attempts"): the join of B's scaled lossy lines to A's gives B more conduct
 bias moved the ratio into its window, so the row stays open with its best figure. The swing at
 slow process, 1.4 V, 85 C stays under 0.5 V on the extracted core and is open too.
 
-The plots are from the typical runs on the extracted core, redrawn by `make plots` (`make wake`
-and `signoff sim signoff/tiamesh.toml coupling --corner tt` first). The wake-up plot shows the
-line noise before core_en on a log scale, the growth from it and READY:
+The plots are from the typical runs of `signoff run signoff/tiamesh.toml` on the extracted core,
+redrawn by `make plots`. The wake-up plot shows the line noise before core_en on a log scale,
+the growth from it and READY:
 
 ![Wake-up](doc/wake.png)
 

@@ -282,3 +282,25 @@ ngspice re-evaluates .csparam copies at every reset, so restoring the given detu
 resistance from them after the search restored the search's last values (-1 % and open taps).
 The kick testbench showed it by printing both. The search now keeps the given values in
 ngspice variables before it moves them.
+
+## Crossed corners
+
+Each block's shortest testbenches were run once, outside CI, where the specification's ranges
+cross (`make crossings`: pair, bias, loop and pd, extracted core, 0.5 % detune). The pair at the
+first two crossings is the full sign-off run's own (rows swing_hot and vce_peak). Two crossings
+miss the swing row, both where the HBTs are slow and hot.
+
+| Crossing | Pair swing (V) | Peak VCE (V) | f0 (GHz) | Bias settle (ns) | Loop margin (deg) | PD current (uA) |
+|---|---|---|---|---|---|---|
+| ss, 1.4 V, 85 C | 0.422, missed | 1.245 | 125.6 | 7.70 | 80.0 | 3.24 |
+| ff, 1.6 V, -20 C | 0.824 | 1.531 | 130.8 | 5.74 | 78.0 | 3.95 |
+| ff, 1.4 V, 85 C | 0.685 | 1.318 | 129.9 | 3.51 | 79.0 | 3.83 |
+| ss, res, cap and hbt at bcs, 1.4 V, -20 C | 0.723 | 1.335 | 130.6 | 6.50 | 78.4 | 3.21 |
+| ff, res, cap and hbt at wcs, 1.6 V, 85 C | 0.488, missed | 1.425 | 125.9 | 6.03 | 79.7 | 4.45 |
+
+At fast process, 1.4 V, 85 C the loop testbench first refused its operating point, because
+ngspice printed a singular matrix at a dummy HBT's inner collector before gmin stepping resolved
+it. The check now fails only on a failed stepping, a no-convergence error or a step too small,
+and the margin there is 79.0 deg. The two swing misses share the cause of swing_hot: at the hot
+end with slow HBTs the element is current-limited, and the tail current that would lift them
+raises peak VCE at fast and cold past its row. They stand in signoff/pending.

@@ -270,9 +270,10 @@ toy-pair run outside the project (two cubic negative conductances on a copy of t
        the swing (1.026 V against 0.896 V settled), with up to 35 mV more under mismatch.
      - serious
      - The 0.29 pF snubber cmim was a charge reservoir that made the swing overshoot
-       while the emitter rose by 0.16 V, and at 0.1 pF it is gone on the schematic. The ten
-       mismatch samples of the pair at fast process, 1.6 V, -20 C are a recorded make target
-       (make vce-mismatch), because CI time does not allow them.
+       while the emitter rose by 0.16 V, and at 0.1 pF it is gone on the schematic. On the
+       extracted core peak VCE is 1.531 V at fast process, 1.6 V, -20 C, and the ten mismatch
+       seeds at tt move it by -17 to +11 mV. The same ten seeds at fast process, 1.6 V, -20 C
+       are a make target (make vce-mismatch), not run in this session for CPU time.
      - ``pair`` vce_peak_v (row vce_peak), ``wake`` vce_peak_v (row wake_vce_peak)
    * - L6
      - Swing at slow process, 1.4 V, 85 C was 0.40 to 0.46 V, under the 0.5 V row.

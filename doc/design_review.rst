@@ -342,3 +342,48 @@ read the change before design work and found the faults below, so the ports were
      - CC is kept. pgate is pulled down at start-up by a limited pull-down that a copy of
        the mirror current ends, MPB is halved and the vb cmim is 0.2 pF.
      - ``bias`` settle_ns (row bias_settle)
+
+Cases found while building
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - A trrandom source with any delay gives 0 A for the whole run in ngspice 45, so start-up
+       noise timed by its delay never acts.
+     - serious
+     - The line noise has no delay and is switched on by a macro parameter in the wake
+       testbench alone.
+     - ``wake`` (refuses a run with no noise before core_en), Tcl test wake-2.9
+   * - F2
+     - .csparam copies follow every reset, so the detune search restored its own last detune
+       and open taps, and every pair row would have run at -1 % with the taps open.
+     - serious
+     - The given values are kept in ngspice variables before the search.
+     - ``pair``, ``kick`` (their printed k_detune and locked phases)
+   * - F3
+     - The drawn base node carries 6.9 fF against the 1 fF estimate, about 40 deg of the base
+       line, so the first extracted core did not start at slow process, 85 C, and reached
+       1.77 V of peak VCE at fast process, 1.6 V, -20 C.
+     - serious
+     - Base line 38 deg, theta_beyond 24 deg, MR 94 um.
+     - ``pair`` rows on the extracted core
+   * - F4
+     - The drawn tail buses of A and B carry 28.3 and 30.7 fF, which leaves 0.0013 deg of
+       locked phase at zero detune, over the 0.001 deg floor row.
+     - minor
+     - None yet; the buses are to be drawn at equal lengths and heights. The row is open.
+     - ``coupling`` floor_deg (row phase_floor)
+   * - F5
+     - Probes two levels down (the pair inside a testbench) do not reach the extracted core.
+     - minor
+     - The pair and coupling testbenches place the core at their own top level beside
+       tiamesh_periphery.
+     - ``pair`` tail_vce_v, ``coupling`` rtank_ohm

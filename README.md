@@ -45,7 +45,7 @@ The signed-off figures come from the capacitance-extracted layout of tiamesh_cor
 `make layout`, DRC clean, LVS matched), with tiamesh_vbias and the sequencer's cells as
 schematics and the lumped network as its SPICE model, simulated in ngspice 45 by the testbench
 named in the last column. The extracted column is the worst over tt, slow_cold and fast_hot
-from `signoff run signoff/tiamesh.toml` (run of 2026-12-20, build/signoff/tiamesh). The schematic
+from `signoff run signoff/tiamesh.toml` (the CI run of 2026-12-20 on a clean clone, build/signoff/tiamesh). The schematic
 column is the worst from `signoff sim signoff/tiamesh.toml BENCH --schematic --samples 0`
 (build/schematic), where that run finished. The schematic has no wire loads now that the core
 is drawn, and the base line is sized for the drawn base node (about 7 fF), so the schematic
@@ -63,7 +63,9 @@ exist yet.
 | Peak VCE at 1.6 V, -20 C and 85 C | < 1.6 V | 1.340 V (slow_cold) | 1.531 V | fast_hot, -20 C | pair |
 | Tail VCE across the tail HBT, locked window | >= 0.25 V | 0.288 V | 0.294 V (instantaneous minimum 0.274 V) | slow_cold | pair |
 | Swing at slow process, 1.4 V, 85 C | >= 0.5 V | not run | 0.422 V (missed, open) | slow_cold, 85 C | pair |
-| Locked phase over the closed form, +-1 % | 0.7 to 1.3 | not finished | not finished (time-out, open) | tt | coupling |
+| Locked phase over the closed form, +-1 % | 0.7 to 1.3 | not finished | -0.91: -0.0418 deg against +0.0457 deg (open) | tt | coupling |
+| Locked phase at zero detune (testbench floor) | <= 0.001 deg | 3.6e-8 deg (slow_cold) | 0.00135 deg (open, layout offset) | tt | coupling |
+| Phase change at half the time step | <= 0.001 deg | not finished | 0.00007 deg | tt | coupling |
 | Realised offset over set detune | 0.95 to 1.05 | 0.996 (slow_cold) | 0.970 to 0.975 | slow_cold | coupling |
 | (Z0/Rtank)^2 | <= 2 | 0.119 (slow_cold, Rtank 87 ohm) | 0.029 (Rtank 176 ohm, loaded Q 8.3) | slow_cold | coupling |
 | Out-of-phase kick, final phase | <= 10 deg | not finished | 0.020 deg, released at 182 to 183 deg and 1.10 to 1.14 V | fast_hot | kick |
@@ -81,12 +83,18 @@ exist yet.
 | Supply power, locked and ready | <= 50 mW | not run | 7.46 mW | tt | wake |
 | Power-down current, CLK running | <= 10 uA | not run | 4.45 uA | fast_hot | pd |
 
-The coupling testbench's own floor and half-step change stay under 0.001 deg at tt, so the
-closed-form comparison is resolved. The element of higher free-running frequency lags, against
-the closed form. The design notes give the analysis ("Closed form: the cause of the sign, and
+The half-step change of the coupling testbench stays under 0.001 deg at tt, but on the drawn
+core the locked phase at zero detune is 0.00135 deg, a layout offset from the unequal tail buses
+of A and B rather than the testbench's floor, so the ratio is not printed. The differenced phase
+cancels that offset, and the element of higher free-running frequency lags, against the closed
+form. The design notes give the analysis ("Closed form: the cause of the sign, and
 three attempts"): the join of B's scaled lossy lines to A's gives B more conductance, and no
 bias moved the ratio into its window, so the row stays open with its best figure. The swing at
-slow process, 1.4 V, 85 C stays under 0.5 V on the extracted core and is open too.
+slow process, 1.4 V, 85 C stays under 0.5 V on the extracted core and is open too, and so does
+the crossed corner of fast transistors with slow passives and HBTs at 1.6 V, 85 C (0.488 V).
+
+The mismatch run of 100 fixed seeds at tt (`make mismatch`) finished 60 seeds in this session:
+worst locked phase 0.299 deg at seed 62, smallest swing 0.571 V, and no seed without figures.
 
 The plots are from the typical runs of `signoff run signoff/tiamesh.toml` on the extracted core,
 redrawn by `make plots`. The wake-up plot shows the line noise before core_en on a log scale,
@@ -110,7 +118,10 @@ make wake    # builds everything, then the macro's wake-up at typical, printing 
 make test    # builds everything, runs the Tcl tests, then signoff run on both configurations
 ```
 
-CI runs `bash .ci/run`, which installs its packages and runs `make test`.
+CI runs `bash .ci/run`, which installs its packages and runs `make test`. Longer runs stay
+outside CI and are recorded in the design notes: `make mismatch` (100 seeds of the pair at tt),
+`make vce-mismatch` (10 seeds at fast process, 1.6 V, -20 C), `make crossings` (the crossed
+corners) and `make element` (the element testbench behind the closed-form analysis).
 
 ## Tools
 

@@ -304,3 +304,10 @@ it. The check now fails only on a failed stepping, a no-convergence error or a s
 and the margin there is 79.0 deg. The two swing misses share the cause of swing_hot: at the hot
 end with slow HBTs the element is current-limited, and the tail current that would lift them
 raises peak VCE at fast and cold past its row. They stand in signoff/pending.
+
+## Mismatch over 100 seeds
+
+`make mismatch` runs the pair at 0.5 % detune at tt over 100 fixed seeds on the extracted core.
+In this session 60 seeds (1 to 62, two of them unfinished) finished before the run was stopped
+to leave the machine to CI, so the record is partial: worst locked phase 0.299 deg at seed 62,
+smallest swing 0.571 V, largest peak VCE 1.452 V at 1.5 V, and no seed without figures.

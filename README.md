@@ -45,9 +45,9 @@ The signed-off figures come from the capacitance-extracted layout of tiamesh_cor
 `make layout`, DRC clean, LVS matched), with tiamesh_vbias and the sequencer's cells as
 schematics and the lumped network as its SPICE model, simulated in ngspice 45 by the testbench
 named in the last column. The extracted column is the worst over tt, slow_cold and fast_hot
-from `signoff run signoff/tiamesh.toml` (the CI run of 2026-12-20 on a clean clone, build/signoff/tiamesh). The schematic
-column is the worst from `signoff sim signoff/tiamesh.toml BENCH --schematic --samples 0`
-(build/schematic), where that run finished. The schematic has no wire loads now that the core
+from `signoff run signoff/tiamesh.toml` (the CI run of 2026-12-20 on a clean clone). The
+schematic column is the worst from `signoff sim signoff/tiamesh.toml BENCH --schematic
+--samples 0` where that run finished before it was stopped for CPU time. The schematic has no wire loads now that the core
 is drawn, and the base line is sized for the drawn base node (about 7 fF), so the schematic
 swings less and runs faster than the layout. No figure comes from the model, which does not
 exist yet.
@@ -60,7 +60,7 @@ exist yet.
 | f0 | 110 to 140 GHz | 137.2 GHz (slow_cold) | 126.6 to 130.1 GHz | fast_hot | pair |
 | Differential swing, smaller element | >= 0.5 V | 0.282 V (slow_cold, missed) | 0.530 V (0.634 V at tt) | slow_cold | pair |
 | Core enable to swing within 1 dB | <= 3 ns | 0.81 ns (slow_cold) | 0.94 ns | slow_cold | pair |
-| Peak VCE at 1.6 V, -20 C and 85 C | < 1.6 V | 1.340 V (slow_cold) | 1.531 V | fast_hot, -20 C | pair |
+| Peak VCE at 1.6 V, -20 C and 85 C | < 1.6 V | 1.340 V (slow_cold only) | 1.531 V | fast_hot, -20 C | pair |
 | Tail VCE across the tail HBT, locked window | >= 0.25 V | 0.288 V | 0.294 V (instantaneous minimum 0.274 V) | slow_cold | pair |
 | Swing at slow process, 1.4 V, 85 C | >= 0.5 V | not run | 0.422 V (missed, open) | slow_cold, 85 C | pair |
 | Locked phase over the closed form, +-1 % | 0.7 to 1.3 | not finished | -0.91: -0.0418 deg against +0.0457 deg (open) | tt | coupling |

@@ -57,7 +57,7 @@ set strength [expr {[dict get $figures q_loaded] * pow([dict get $figures z0_ohm
 set script [file join $scratch plots.gp]
 set handle [open $script w]
 puts $handle [string map [list @SCRATCH@ $scratch @DOC@ [file join $root doc] @STRENGTH@ $strength] {
-set terminal pngcairo size 900,420 font ",10"
+set terminal pngcairo size 900,420 font ",10" noenhanced
 set grid
 set key left top
 set output "@DOC@/wake.png"

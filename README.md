@@ -78,7 +78,7 @@ exist yet.
 | Swing at READY, slow process, 1.4 V, 85 C | >= 0.5 V | not run | 0.426 V (missed, open) | slow_cold, 85 C | wake |
 | Phase at READY, 0.5 % detune | <= 3 deg | not run | 0.022 deg | slow_cold | wake |
 | Start-up inside the wake-up, from core_en | <= 3 ns | not run | 1.30 ns | slow_cold | wake |
-| Peak VCE inside the wake-up | < 1.6 V | not run | 1.497 V | fast_hot, -20 C | wake |
+| Peak VCE inside the wake-up, each corner's own supply and temperature | < 1.6 V | not run | 1.510 V (1.497 V at -20 C in an earlier sign-off run of the same day) | fast_hot, 85 C | wake |
 | PD falling to READY | | not run | 21.6 ns | tt | wake |
 | Supply power, locked and ready | <= 50 mW | not run | 7.46 mW | tt | wake |
 | Power-down current, CLK running | <= 10 uA | not run | 4.45 uA | fast_hot | pd |

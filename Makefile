@@ -76,11 +76,14 @@ vce-mismatch: all
 
 CROSSINGS := slow_cold:85:1.4 fast_hot:-20:1.6 fast_hot:85:1.4 slow_passives_fast:-20:1.4 fast_passives_slow:85:1.6
 
+# Every crossing runs, and the target fails at the end if any run missed a row or failed.
 crossings: all
-	@for crossing in $(CROSSINGS); do \
+	@missed=""; \
+	for crossing in $(CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr : ' '); \
 	  signoff sim tests/cases/crossings.toml bias loop pd --corner $$1 --at temp=$$2 --at vdd=$$3 \
-	    --samples 0 --out build/crossings/$$1_$$2_$$3_bias || exit 1; \
+	    --samples 0 --out build/crossings/$$1_$$2_$$3_bias || missed="$$missed $$crossing:bias"; \
 	  signoff sim tests/cases/crossings.toml pair --corner $$1 --at temp=$$2 --at vdd=$$3 \
-	    --at detune=0.005 --samples 0 --out build/crossings/$$1_$$2_$$3_pair || exit 1; \
-	done
+	    --at detune=0.005 --samples 0 --out build/crossings/$$1_$$2_$$3_pair || missed="$$missed $$crossing:pair"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings with a missed row or a failed run:$$missed"; exit 1; fi

@@ -1,6 +1,8 @@
 * tiamesh bias: tail mirror and base-bias generator with the cores' DC load
 
-.param t_on=2n t_step=102n t_end=202n
+* The bias settles within 8 ns of bias_en, so the reference steps 40 ns after it, and the run
+* ends 30 ns after the step.
+.param t_on=2n t_step=42n t_end=72n
 .csparam t_on={t_on}
 .csparam t_step={t_step}
 .csparam t_end={t_end}
@@ -40,7 +42,7 @@ xfeed vccd col_common 0 rsil w=20u l=18.8u
 .control
 set num_threads=1
 save i(vsense_a) i(vsense_b) v(vb) v(vcc) v(xdut.xm.ref) i(vpd)
-tran 5p $&t_end
+tran 10p $&t_end
 linearize
 
 * WINDOWS

@@ -35,14 +35,14 @@ Cquiet_b_p cb_p 0 {quiet_b}
 Cquiet_b_n cb_n 0 {quiet_b}
 
 * START-UP NOISE
-* Thermal-level currents start the pair and are switched off at 1 ns, so that the window
-* measures the deterministic locked phase to 0.001 deg. Left on, they move the zero-detune
-* phase by about 0.0016 deg over a 4 ns window. The pair testbench keeps them on throughout.
+* Thermal-level currents, held 2 ps a sample, start the pair and are switched off at 1 ns, so
+* that the window measures the deterministic locked phase to 0.001 deg. Left on, they move the
+* zero-detune phase by about 0.0016 deg over a 4 ns window. The pair testbench keeps them on.
 * An ideal switch serves because a behavioural source gated in time stalled the transient.
-Ina_p 0 na_p trrandom(2 0.5p 0 {noise_sigma} 0)
-Ina_n 0 na_n trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_p 0 nb_p trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_n 0 nb_n trrandom(2 0.5p 0 {noise_sigma} 0)
+Ina_p 0 na_p trrandom(2 2p 0 {noise_sigma} 0)
+Ina_n 0 na_n trrandom(2 2p 0 {noise_sigma} 0)
+Inb_p 0 nb_p trrandom(2 2p 0 {noise_sigma} 0)
+Inb_n 0 nb_n trrandom(2 2p 0 {noise_sigma} 0)
 Rna_p na_p 0 10k
 Rna_n na_n 0 10k
 Rnb_p nb_p 0 10k
@@ -76,7 +76,8 @@ let vn = onoise_spectrum
 set noise_density = $&vn
 ac lin 1 125e9 125e9
 let zc = mag(v(ca_p))
-let sigma = $noise_density/zc*sqrt(1/(2*0.5e-12))
+* 2 ps samples, as in benches/startup_noise.spice
+let sigma = $noise_density/zc*sqrt(1/(2*2e-12))/0.9003
 let xtap = imag(v(tap_in))
 echo "tap_reactance_ohm = $&xtap"
 echo "z0_tan_ohm = 12.4264069"
@@ -96,19 +97,19 @@ alterparam core_init=0
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
 alterparam quiet_b=10p
 reset
-tran 0.1p 3n 0 0.1p
+tran 0.2p 3n 0 0.2p
 let vda = v(ca_p)-v(ca_n)
 wrdata alone_a.dat vda
 alterparam quiet_b=1a
 alterparam quiet_a=10p
 alterparam detune=0.01
 reset
-tran 0.1p 3n 0 0.1p
+tran 0.2p 3n 0 0.2p
 let vdb = v(cb_p)-v(cb_n)
 wrdata alone_b_plus.dat vdb
 alterparam detune=-0.01
 reset
-tran 0.1p 3n 0 0.1p
+tran 0.2p 3n 0 0.2p
 let vdb = v(cb_p)-v(cb_n)
 wrdata alone_b_minus.dat vdb
 alterparam quiet_a=1a
@@ -118,7 +119,7 @@ alterparam rtap=1m
 alterparam detune=0
 reset
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) i(vsense_ca)
-tran 0.1p 3.6n 0 0.1p
+tran 0.2p 3.6n 0 0.2p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let vca = v(ca_p)
@@ -133,7 +134,7 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=0.01
   reset
   save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-  tran 0.1p 3.6n 0 0.1p
+  tran 0.2p 3.6n 0 0.2p
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_plus.dat vda vdb
@@ -141,7 +142,7 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=-0.01
   reset
   save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-  tran 0.1p 3.6n 0 0.1p
+  tran 0.2p 3.6n 0 0.2p
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_minus.dat vda vdb
@@ -149,7 +150,7 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=0.01
   reset
   save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-  tran 0.05p 3.6n 0 0.05p
+  tran 0.1p 3.6n 0 0.1p
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_half.dat vda vdb

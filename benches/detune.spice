@@ -3,7 +3,8 @@
 * capacitance that they do not hold moves with the corner. Before its own analyses a testbench
 * finds that share from the small-signal resonance of each element, taps open and tails on,
 * at +1 % and -1 % with k_detune = 1, and sets k_detune to it, so that B's free-running offset
-* is the set detune at every corner. The including deck defines the parameters detune, rtap,
+* is the set detune at every corner. The sweep reaches well past the f0 row's 110 to 140 GHz,
+* so that the schematic, which has no wire loads and runs near 140 GHz, is searched as well. The including deck defines the parameters detune, rtap,
 * k_detune, core_init and search_ac, and passes them to the pair.
 
 * SEARCH SOURCES
@@ -27,7 +28,7 @@ alterparam search_ac=1
 
 alterparam detune=0.01
 reset
-ac lin 351 105e9 140e9
+ac lin 601 100e9 160e9
 let im_a = imag(1/(v(ca_p)-v(ca_n)))
 let im_b = imag(1/(v(cb_p)-v(cb_n)))
 meas ac fa_plus when im_a=0 rise=1
@@ -37,7 +38,7 @@ set offset_plus = $&offset
 
 alterparam detune=-0.01
 reset
-ac lin 351 105e9 140e9
+ac lin 601 100e9 160e9
 let im_a = imag(1/(v(ca_p)-v(ca_n)))
 let im_b = imag(1/(v(cb_p)-v(cb_n)))
 meas ac fa_minus when im_a=0 rise=1

@@ -23,32 +23,18 @@ xport_cap cm port cap_cmim w=30u l=30u
 Rport port 0 50
 
 * START-UP NOISE
-* Seeded Gaussian currents at the tank's thermal level, one source a collector.
-Ina_p 0 ca_p dc 0 ac 1 trrandom(2 0.5p 0 {noise_sigma} 0)
-Ina_n 0 ca_n trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_p 0 cb_p trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_n 0 cb_n trrandom(2 0.5p 0 {noise_sigma} 0)
+.include $ROOT/benches/startup_noise.spice
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* The trapezoidal rule at 0.2 ps, as in the pair testbench (design notes, section CI time).
+.options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* thermal level at a collector, tails off
-noise v(ca_p) Ina_p lin 1 125e9 125e9
-setplot noise1
-let vn = onoise_spectrum
-ac lin 1 125e9 125e9
-let zc = mag(v(ca_p))
-let sigma = noise1.vn/zc*sqrt(1/(2*0.5e-12))
-print noise1.vn zc sigma
-alterparam noise_sigma=$&sigma
-reset
-
 save v(ca_p) v(ca_n) v(port)
-tran 0.1p 3n 0 0.1p
+tran 0.2p 3n 0 0.2p
 let vda = v(ca_p)-v(ca_n)
 let vport = v(port)
 wrdata harmonic.dat vda vport

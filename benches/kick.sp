@@ -46,29 +46,15 @@ Ghold_a ca_n ca_p tank 0 {drive_amp*(1k + tank_r)/tank_r}
 Ghold_b cb_p cb_n tank 0 {drive_amp*(1k + tank_r)/tank_r}
 
 * START-UP NOISE
-* Seeded Gaussian currents at the tank's thermal level, one source a collector.
-Ina_p 0 ca_p dc 0 ac 1 trrandom(2 0.5p 0 {noise_sigma} 0)
-Ina_n 0 ca_n trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_p 0 cb_p trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_n 0 cb_n trrandom(2 0.5p 0 {noise_sigma} 0)
+.include $ROOT/benches/startup_noise.spice
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* The trapezoidal rule at 0.2 ps, as in the pair testbench (design notes, section CI time).
+.options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-
-* thermal level at a collector, tails off
-noise v(ca_p) Ina_p lin 1 125e9 125e9
-* The noise plot's name depends on the analyses before it, so its value is kept in a variable.
-let vn = onoise_spectrum
-set noise_density = $&vn
-ac lin 1 125e9 125e9
-let zc = mag(v(ca_p))
-let sigma = $noise_density/zc*sqrt(1/(2*0.5e-12))
-print zc sigma
-alterparam noise_sigma=$&sigma
 
 * drive at A's small-signal resonance from the detune search
 echo "drive_freq_hz = $resonance_a"
@@ -76,7 +62,7 @@ alterparam drive_freq=$resonance_a
 reset
 
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(release)
-tran 0.1p 3.2n 0 0.1p
+tran 0.2p 3.2n 0 0.2p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let core_en = v(core_en)

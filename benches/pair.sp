@@ -23,34 +23,21 @@ xperiphery vcc 0 pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n
 .include $ROOT/benches/detune.spice
 
 * START-UP NOISE
-* Seeded Gaussian currents at the tank's thermal level, one source a collector.
-Ina_p 0 ca_p dc 0 ac 1 trrandom(2 0.5p 0 {noise_sigma} 0)
-Ina_n 0 ca_n trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_p 0 cb_p trrandom(2 0.5p 0 {noise_sigma} 0)
-Inb_n 0 cb_n trrandom(2 0.5p 0 {noise_sigma} 0)
+.include $ROOT/benches/startup_noise.spice
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* The trapezoidal rule adds no numerical damping, so at 0.2 ps (39 steps a cycle) it keeps f0
+* within 0.1 % and the swing within 0.5 % of a 0.1 ps Gear run, where 0.2 ps Gear loses 0.4 %
+* and 0.9 % (design notes, section CI time).
+.options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* thermal level at a collector, tails off
-noise v(ca_p) Ina_p lin 1 125e9 125e9
-* The noise plot's name depends on the analyses before it, so its value is kept in a variable.
-let vn = onoise_spectrum
-set noise_density = $&vn
-ac lin 1 125e9 125e9
-let zc = mag(v(ca_p))
-let sigma = $noise_density/zc*sqrt(1/(2*0.5e-12))
-print zc sigma
-alterparam noise_sigma=$&sigma
-reset
-
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(xdut.ea) v(xdut.eb)
 + v(xdut.xm.emitter_a0) v(xdut.xm.emitter_b0)
-tran 0.1p 3n 0 0.1p
+tran 0.2p 3n 0 0.2p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let core_en = v(core_en)

@@ -24,9 +24,10 @@ Cready ready 0 10f
 .control
 set num_threads=1
 save i(vcc) i(vdd)
-tran 10p 152n
-meas tran icc avg i(vcc) from=52n to=152n
-meas tran idd avg i(vdd) from=52n to=152n
+* Four whole clock cycles, 50 ns after the start.
+tran 10p 92n
+meas tran icc avg i(vcc) from=52n to=92n
+meas tran idd avg i(vdd) from=52n to=92n
 let idle = -(icc+idd)*1e6
 echo "idle_ua = $&idle"
 .endc

@@ -11,8 +11,8 @@ xsink iref 0 bench_iref_sink
 
 * CLOCK AND POWER-DOWN
 * 100 MHz, and PD released at 0.5 ns, 1.5 ns before the first rising clock edge, each with
-* 50 ps edges through 100 ohm. The line noise holds every step to 2 ps, so the run starts
-* the wake-up at once and ends soon after READY.
+* 50 ps edges through 100 ohm. The line noise holds every step to 4 ps, so the run starts
+* the wake-up at once and ends 0.5 ns after READY (22.1 ns).
 Vclk_src clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 Rclk clk_src clk 100
 Vpd_src pd_src 0 pulse({vdd} 0 0.5n 50p 50p 1u 2u)
@@ -20,13 +20,16 @@ Rpd pd_src pd 100
 
 * MACRO
 * The network's line noise runs from the start. Its level is the pair testbench's .noise result
-* at tt, 16.5 uA per 0.5 ps sample, rescaled to the network's 2 ps samples and their sinc
-* roll-off at f0. This deck runs no analysis but the transient, because the co-simulated RTL can
-* run only once in an ngspice session.
+* at tt, 16.5 uA per 0.5 ps sample, rescaled to the network's 4 ps samples and their sinc
+* roll-off at f0 (9.2 uA, as it was at 2 ps). This deck runs no analysis but the transient,
+* because the co-simulated RTL can run only once in an ngspice session.
 xdut vcc vdd 0 iref pd clk ready tiamesh noise_sigma={noise_sigma} noise_delay=0
 Cready ready 0 10f
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* The trapezoidal rule with ngspice's own step control and relative tolerance: this run judges
+* function, start-up, peak VCE and power over the whole wake-up, and the precise figures are
+* the pair testbench's (design notes, section CI time).
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
@@ -37,7 +40,7 @@ set numdgt=12
 * tails' own VCE is read by the pair testbench.
 save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(xdut.core_en) v(pd) v(ready) v(vcc)
 + v(vdd) i(vcc) i(vdd) v(xdut.xpair.xcore.ea) v(xdut.xpair.xcore.eb)
-tran 1p 23n
+tran 1p 22.6n
 let vda = v(xdut.ca_p)-v(xdut.ca_n)
 let vdb = v(xdut.cb_p)-v(xdut.cb_n)
 let pd = v(pd)

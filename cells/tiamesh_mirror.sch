@@ -25,7 +25,7 @@ T {PMOS follower: the reference node sits one Vbe less a VSG above VSS, about 0.
 T {150 uA pull-up on the base line, some ten times the bases' current; half the former width takes 18 um2 of gate off pgate} 500 -350 0 0 0.15 0.15 {}
 T {26 x 26 um cmim, about 1 pF: dominant pole of the helper loop} 500 -200 0 0 0.15 0.15 {}
 T {Eight instances an element, each drawn on its own because the kit draws each area separately. core_en opens each emitter on its own NMOS, so the bases stay on the settled base line and the tails start without charging it. The switch's 20 mV also degenerates each instance.} 1000 -520 0 0 0.15 0.15 {}
-T {4 um: about 90 ohm, 20 mV at 212 uA} 1000 -80 0 0 0.15 0.15 {}
+T {4 um in one finger: about 90 ohm, 20 mV at 212 uA; one finger halves the devices that every simulation evaluates} 1000 -80 0 0 0.15 0.15 {}
 T {rppd 0.5 x 9 um, about 4.7 kohm: with the 16 switch gates it ramps the tails on over about 0.5 ns, so the swing does not overshoot at start-up and peak VCE stays below 1.6 V} 760 -80 0 0 0.15 0.15 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=VSS}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l21 lab=ref}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=base}
 C {lab_pin.sym} 220 -70 0 1 {name=l23 lab=ref_emitter}
 C {lab_pin.sym} 220 -100 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=MSR l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=MSR l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 1 {name=l25 lab=ref_emitter}
 C {lab_pin.sym} 180 20 0 0 {name=l26 lab=bias_en}
 C {lab_pin.sym} 220 50 0 1 {name=l27 lab=VSS}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l39 lab=tail_a}
 C {lab_pin.sym} 980 -300 0 0 {name=l40 lab=base}
 C {lab_pin.sym} 1020 -270 0 1 {name=l41 lab=emitter_a7,emitter_a6,emitter_a5,emitter_a4,emitter_a3,emitter_a2,emitter_a1,emitter_a0}
 C {lab_pin.sym} 1020 -300 0 1 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -180 0 0 {name=MSA[7:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -180 0 0 {name=MSA[7:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -210 0 1 {name=l43 lab=emitter_a7,emitter_a6,emitter_a5,emitter_a4,emitter_a3,emitter_a2,emitter_a1,emitter_a0}
 C {lab_pin.sym} 980 -180 0 0 {name=l44 lab=core_gate}
 C {lab_pin.sym} 1020 -150 0 1 {name=l45 lab=VSS}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1320 -330 0 1 {name=l47 lab=tail_b}
 C {lab_pin.sym} 1280 -300 0 0 {name=l48 lab=base}
 C {lab_pin.sym} 1320 -270 0 1 {name=l49 lab=emitter_b7,emitter_b6,emitter_b5,emitter_b4,emitter_b3,emitter_b2,emitter_b1,emitter_b0}
 C {lab_pin.sym} 1320 -300 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=MSB[7:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=MSB[7:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -210 0 1 {name=l51 lab=emitter_b7,emitter_b6,emitter_b5,emitter_b4,emitter_b3,emitter_b2,emitter_b1,emitter_b0}
 C {lab_pin.sym} 1280 -180 0 0 {name=l52 lab=core_gate}
 C {lab_pin.sym} 1320 -150 0 1 {name=l53 lab=VSS}

@@ -44,8 +44,9 @@ Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale
 * The taps of A+ and B+ are joined, and so are those of A- and B-, through rtap. The coupling
 * testbench raises rtap to open the taps.
 * Resistors are silent in a transient, so the lines' thermal noise enters as a seeded random
-* current at each collector, noise_sigma per 2 ps sample. Four samples a cycle still reach f0,
-* and the steps stay long where nothing else moves. ngspice 45 gives no output at all from a
+* current at each collector, noise_sigma per 4 ps sample. The sample-and-hold density
+* 2 sigma^2 T sinc^2(pi f T) still reaches f0 (sinc 0.64 at 125 GHz), and the breakpoints, one
+* a sample, leave the steps long where nothing else moves. ngspice 45 gives no output at all from a
 * trrandom source with a delay, so noise_delay is 0 to switch the noise on and 1 s (the
 * default) to keep its breakpoints out of every other transient.
 .subckt tiamesh_network ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm vss tap_p tap_n
@@ -67,8 +68,8 @@ Rtap_an tap_an tap_n {rtap}
 Rtap_bn tap_bn tap_n {rtap}
 
 * LINE NOISE
-Ina_p vss ca_p trrandom(2 2p {noise_delay} {noise_sigma} 0)
-Ina_n vss ca_n trrandom(2 2p {noise_delay} {noise_sigma} 0)
-Inb_p vss cb_p trrandom(2 2p {noise_delay} {noise_sigma} 0)
-Inb_n vss cb_n trrandom(2 2p {noise_delay} {noise_sigma} 0)
+Ina_p vss ca_p trrandom(2 4p {noise_delay} {noise_sigma} 0)
+Ina_n vss ca_n trrandom(2 4p {noise_delay} {noise_sigma} 0)
+Inb_p vss cb_p trrandom(2 4p {noise_delay} {noise_sigma} 0)
+Inb_n vss cb_n trrandom(2 4p {noise_delay} {noise_sigma} 0)
 .ends tiamesh_network

@@ -271,10 +271,10 @@ toy-pair run outside the project (two cubic negative conductances on a copy of t
      - serious
      - The 0.29 pF snubber cmim was a charge reservoir that made the swing overshoot
        while the emitter rose by 0.16 V, and at 0.1 pF it is gone on the schematic. On the
-       extracted core peak VCE is 1.531 V at fast process, 1.6 V, -20 C, and the ten mismatch
-       seeds at tt move it by -17 to +11 mV. The same ten seeds at fast process, 1.6 V, -20 C
-       are a make target (make vce-mismatch), not run in this session for CPU time.
-     - ``pair`` vce_peak_v (row vce_peak), ``wake`` vce_peak_v (row wake_vce_peak)
+       extracted core peak VCE is 1.541 V at fast process, 1.6 V, -20 C, and ten mismatch seeds
+       there (make vce-mismatch, recorded in the design notes) read 1.518 to 1.571 V.
+     - ``pair`` vce_peak_v (row vce_peak), ``wake`` vce_peak_v (row wake_vce_peak),
+       make vce-mismatch (outside CI)
    * - L6
      - Swing at slow process, 1.4 V, 85 C was 0.40 to 0.46 V, under the 0.5 V row.
      - serious
@@ -379,7 +379,9 @@ Cases found while building
      - The drawn tail buses of A and B carry 28.3 and 30.7 fF, which leaves 0.0013 deg of
        locked phase at zero detune, over the 0.001 deg floor row.
      - minor
-     - None yet; the buses are to be drawn at equal lengths and heights. The row is open.
+     - Each bus runs low on its own element's side of the axis and high on the other, and the
+       two cross at the axis, so they are mirror images but for the crossing: 29.209 and
+       29.218 fF. The zero-detune phase at tt is 3.7e-6 deg (coupling testbench, extracted).
      - ``coupling`` floor_deg (row phase_floor)
    * - F5
      - Probes two levels down (the pair inside a testbench) do not reach the extracted core.
@@ -387,3 +389,21 @@ Cases found while building
      - The pair and coupling testbenches place the core at their own top level beside
        tiamesh_periphery.
      - ``pair`` tail_vce_v, ``coupling`` rtank_ohm
+   * - F6
+     - CI took about 36 minutes and 205 CPU-minutes on 8 cores, against 30 and 100: 0.5 ps
+       noise samples restarted the integration every 0.5 ps, Gear needed 0.1 ps, the wake-up
+       ran Gear at a 1e-4 tolerance over 218,000 time points, and each finger of the 19 tail
+       switches was a PSP device of its own.
+     - serious
+     - 2 ps noise samples (4 ps for the line noise), the trapezoidal rule at 0.2 ps, the
+       wake-up at ngspice's own step control and tolerance, one-finger tail switches, and
+       shorter bias and pd runs, each compared with the former settings (design notes, section
+       CI time).
+     - the CI run's own time (README)
+   * - F7
+     - The detune search swept 105 to 140 GHz, so on the schematic, which runs near 140 to
+       146 GHz without wire loads, it found no resonance, and every pair, kick and coupling run
+       there failed.
+     - minor
+     - The search sweeps 100 to 160 GHz.
+     - ``pair``, ``kick``, ``coupling`` with --schematic

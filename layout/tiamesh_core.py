@@ -16,7 +16,7 @@ SIZES = {
     "MSINK": dict(kind="nmos", w=0.5, l=0.5, ng=1),
     "MSTOP": dict(kind="nmos", w=20.0, l=0.5, ng=2),
     "MKICK": dict(kind="nmos", w=2.5, l=0.13, ng=1),
-    "MS": dict(kind="nmos", w=4.0, l=0.13, ng=2),     # MSA, MSB, MSR and their dummies
+    "MS": dict(kind="nmos", w=4.0, l=0.13, ng=1),     # MSA, MSB, MSR and their dummies, one finger each
     "RG": dict(kind="rppd", w=0.5, l=9.0),
     "RB": dict(kind="rppd", w=0.5, l=4.0),            # R1 and R2 of each element
     "RKICK": dict(kind="rppd", w=0.5, l=40.0),
@@ -195,9 +195,12 @@ def horizontal(level, y, x1, x2, height=0.4):
 
 
 # TAIL ROW
-# Tail HBTs interleaved about QR, emitter switches under them, tail buses above.
-TAIL_Y, SWITCH_Y = 0.0, -7.0
-TAIL_A_Y, TAIL_B_Y = 5.3, 6.7
+# Tail HBTs interleaved about QR, emitter switches under them, tail buses above. Each element's
+# bus runs low on its own side and high on the other, crossing at the axis, so that the two
+# buses are mirror images and load ea and eb alike.
+TAIL_Y, SWITCH_Y = 0.0, -9.0
+BUS_LOW, BUS_HIGH = 5.3, 6.7
+CROSS_X = 1.2
 count = len(TAIL_ROW)
 columns = [(i - (count - 1) / 2) * TAIL_PITCH for i in range(count)]
 actives = [x for x, kind in zip(columns, TAIL_ROW) if kind in "AB"]
@@ -215,7 +218,8 @@ for x, kind in zip(columns, TAIL_ROW):
     if kind in "AB":
         for dx in (-0.24, 0.24):
             cuts(0, x + dx, TAIL_Y + 1.13)
-        bus_y = TAIL_A_Y if kind == "A" else TAIL_B_Y
+        own_side = (kind == "A") == (x < 0)
+        bus_y = BUS_LOW if own_side else BUS_HIGH
         rect(M2, x - 0.4, TAIL_Y + 1.01, x + 0.4, bus_y + 0.3)
         cuts(1, x, bus_y)
     elif kind == "R":
@@ -235,16 +239,30 @@ for x, kind in zip(columns, TAIL_ROW):
 
 tap_row(-row_end - 0.5, row_end + 0.5, SWITCH_Y, well=False)
 rect(M1, actives[0] - 0.975, TAIL_Y - 1.26, actives[-1] + 0.975, TAIL_Y - 1.02)
-horizontal(M3, TAIL_A_Y, actives[0] - 0.5, actives[-1] + 0.5, 0.6)
-horizontal(M3, TAIL_B_Y, actives[0] - 0.5, actives[-1] + 0.5, 0.6)
-net_label("ea", M3, actives[0], TAIL_A_Y)
-net_label("eb", M3, actives[0], TAIL_B_Y)
+for bus_y in (BUS_LOW, BUS_HIGH):
+    horizontal(M3, bus_y, actives[0] - 0.5, -CROSS_X, 0.6)
+    horizontal(M3, bus_y, CROSS_X, actives[-1] + 0.5, 0.6)
+# ea crosses on Metal4 from low left to high right, eb on Metal3 from low right to high left.
+stack(-CROSS_X, BUS_LOW, M3, M4)
+vertical(M4, -CROSS_X, BUS_LOW, 6.0, 0.6)
+horizontal(M4, 6.0, -CROSS_X, CROSS_X, 0.6)
+vertical(M4, CROSS_X, 6.0, BUS_HIGH, 0.6)
+stack(CROSS_X, BUS_HIGH, M3, M4)
+horizontal(M3, BUS_LOW, 0.3, CROSS_X, 0.6)
+vertical(M3, 0.3, BUS_LOW, BUS_HIGH, 0.6)
+horizontal(M3, BUS_HIGH, -CROSS_X, 0.3, 0.6)
+net_label("ea", M3, actives[0], BUS_LOW)
+net_label("eb", M3, actives[0], BUS_HIGH)
 
 # one emitter of each tail, labelled for the testbenches' tail VCE probes
 first_a = next(x for x, kind in zip(columns, TAIL_ROW) if kind == "A")
 first_b = next(x for x, kind in zip(columns, TAIL_ROW) if kind == "B")
 net_label("xm.emitter_a0", M2, first_a, (SWITCH_Y + TAIL_Y) / 2)
 net_label("xm.emitter_b0", M2, first_b, (SWITCH_Y + TAIL_Y) / 2)
+
+# Bias lines under the switch row, from the top: their tracks follow the switch row down.
+LINE = {name: SWITCH_Y - offset for name, offset in (("bias_en", 2.6), ("core_gate", 3.6), ("base", 4.6),
+        ("pgate", 5.6), ("bias_en_n", 6.6), ("ref", 7.4), ("sense", 3.6), ("kick", 4.6))}
 
 # core_gate bars on each half, bridged over MSR on Metal3
 gate_y = switch.gate_y
@@ -257,23 +275,21 @@ horizontal(M3, gate_y, -5.7, 5.7)
 # MSR gate to bias_en
 rect(M1, -0.5, gate_y - 0.13, 2.0, gate_y + 0.13)
 cuts(0, 1.7, gate_y)
-vertical(M2, 1.7, -9.8, gate_y + 0.2)
-cuts(1, 1.7, -9.6)
+vertical(M2, 1.7, LINE["bias_en"] - 0.2, gate_y + 0.2)
+cuts(1, 1.7, LINE["bias_en"])
 
 # base line down to the helper
 stack(3.5, TAIL_Y - 1.14, M1, M4)
-vertical(M4, 3.5, -11.8, TAIL_Y - 0.94)
+vertical(M4, 3.5, LINE["base"] - 0.2, TAIL_Y - 0.94)
 
 # core_gate down to RG
 stack(-3.5, gate_y, M3, M4)
-vertical(M4, -3.5, -10.8, gate_y + 0.2)
-stack(-3.5, -10.6, M3, M4)
+vertical(M4, -3.5, LINE["core_gate"] - 0.2, gate_y + 0.2)
+stack(-3.5, LINE["core_gate"], M3, M4)
 
 # BIAS FLOORPLAN
 # The tallest MOS sets the row, so the bias lines above it stay clear when a width changes.
 # sense and kick reuse the core_gate and base tracks right of MF.
-LINE = {"bias_en": -9.6, "core_gate": -10.6, "base": -11.6, "pgate": -12.6, "bias_en_n": -13.6, "ref": -14.4,
-        "sense": -10.6, "kick": -11.6}
 BIAS_KEYS = ("MSW", "MPU", "MD", "MR", "MPB", "MSENSE", "MF", "MOFF", "MSINK", "MSTOP", "MKICK")
 BIAS_Y = LINE["ref"] - 1.2 - max(mos_height(key) for key in BIAS_KEYS)
 CCW, CCL = SIZES["CC"]["w"], SIZES["CC"]["l"]
@@ -322,10 +338,10 @@ for u in Q_U.values():
     for sign in (-1, 1):
         cuts(1, sign * u, Y_EL - 0.005, 2, 2)
 pair(M3, 2.0, Y_EL - 0.7, Q_U["Q1"] + 0.8, Y_EL + 0.7)
-for sign, bus_y in ((-1, TAIL_A_Y), (1, TAIL_B_Y)):
+for sign in (-1, 1):
     stack(sign * 2.3, Y_EL, M3, M4)
-    stack(sign * 2.3, bus_y, M3, M4)
-    vertical(M4, sign * 2.3, bus_y - 0.2, Y_EL + 0.2, 0.6)
+    stack(sign * 2.3, BUS_LOW, M3, M4)
+    vertical(M4, sign * 2.3, BUS_LOW - 0.2, Y_EL + 0.2, 0.6)
 
 # bases to the cap bottom plates
 COLLECTOR_U = {"p": (Q_U["Q2"] + Q_U["Q1"]) / 2, "n": (Q_U["Q4"] + Q_U["Q3"]) / 2}

@@ -184,7 +184,8 @@ oscillation was started by CLK's falling edge 5 ns after core_en instead. A smal
 why: in ngspice 45 a trrandom source with any delay (1 ns or 10 ns) gives exactly 0 A for the
 whole run, while the same source with no delay gives the expected noise. A trrandom source also
 sets a breakpoint at every sample from its start, so a 0.5 ps source held the 152 ns pd
-transient to 0.1 ps steps. The line noise now sits in the lumped network as a 2 ps source at
+transient to 0.1 ps steps. The line noise now sits in the lumped network as a 2 ps (since the
+section CI time, 4 ps) source at
 each collector with no delay, switched on by the macro's parameters (noise_delay = 0) in the
 wake testbench alone. Everywhere else noise_delay stays at 1 s, which keeps its breakpoints out.
 wake.tcl refuses a run with no noise before core_en, or whose swing has not left the noise
@@ -287,27 +288,108 @@ ngspice variables before it moves them.
 
 Each block's shortest testbenches were run once, outside CI, where the specification's ranges
 cross (`make crossings`: pair, bias, loop and pd, extracted core, 0.5 % detune). The pair at the
-first two crossings is the full sign-off run's own (rows swing_hot and vce_peak). Two crossings
-miss the swing row, both where the HBTs are slow and hot.
+first two crossings is the sign-off run's own (rows swing_hot and vce_peak). Two crossings miss
+the swing row, both where the HBTs are slow and hot. The table is the run of 2026-12-20 on the
+core with crossed tail buses and one-finger switches; the first drawn core gave the same two
+misses (0.422 and 0.488 V).
 
 | Crossing | Pair swing (V) | Peak VCE (V) | f0 (GHz) | Bias settle (ns) | Loop margin (deg) | PD current (uA) |
 |---|---|---|---|---|---|---|
-| ss, 1.4 V, 85 C | 0.422, missed | 1.245 | 125.6 | 7.70 | 80.0 | 3.24 |
-| ff, 1.6 V, -20 C | 0.824 | 1.531 | 130.8 | 5.74 | 78.0 | 3.95 |
-| ff, 1.4 V, 85 C | 0.685 | 1.318 | 129.9 | 3.51 | 79.0 | 3.83 |
-| ss, res, cap and hbt at bcs, 1.4 V, -20 C | 0.723 | 1.335 | 130.6 | 6.50 | 78.4 | 3.21 |
-| ff, res, cap and hbt at wcs, 1.6 V, 85 C | 0.488, missed | 1.425 | 125.9 | 6.03 | 79.7 | 4.45 |
+| ss, 1.4 V, 85 C | 0.423, missed | 1.252 | 125.5 | 7.71 | 79.7 | 3.24 |
+| ff, 1.6 V, -20 C | 0.829 | 1.541 | 130.7 | 5.70 | 77.7 | 3.95 |
+| ff, 1.4 V, 85 C | 0.689 | 1.328 | 129.8 | 3.52 | 78.7 | 3.83 |
+| ss, res, cap and hbt at bcs, 1.4 V, -20 C | 0.729 | 1.349 | 130.5 | 6.51 | 77.9 | 3.21 |
+| ff, res, cap and hbt at wcs, 1.6 V, 85 C | 0.491, missed | 1.430 | 125.8 | 6.00 | 79.5 | 4.45 |
 
 At fast process, 1.4 V, 85 C the loop testbench first refused its operating point, because
 ngspice printed a singular matrix at a dummy HBT's inner collector before gmin stepping resolved
 it. The check now fails only on a failed stepping, a no-convergence error or a step too small,
-and the margin there is 79.0 deg. The two swing misses share the cause of swing_hot: at the hot
-end with slow HBTs the element is current-limited, and the tail current that would lift them
-raises peak VCE at fast and cold past its row. They stand in signoff/pending.
+and the margin there is 78.7 deg. `make crossings` first stopped at its first missed row; it now
+runs every crossing and fails at the end, naming the crossings that missed. The two swing misses
+share the cause of swing_hot: at the hot end with slow HBTs the element is current-limited, and
+the tail current that would lift them raises peak VCE at fast and cold past its row. They stand
+in signoff/pending.
 
 ## Mismatch over 100 seeds
 
 `make mismatch` runs the pair at 0.5 % detune at tt over 100 fixed seeds on the extracted core.
-In this session 60 seeds (1 to 62, two of them unfinished) finished before the run was stopped
-to leave the machine to CI, so the record is partial: worst locked phase 0.299 deg at seed 62,
-smallest swing 0.571 V, largest peak VCE 1.452 V at 1.5 V, and no seed without figures.
+The first record was partial (60 seeds of the first drawn core before the run was stopped for
+CI: worst locked phase 0.299 deg at seed 62). The whole run on the core with crossed tail buses
+and one-finger switches (`signoff sim ... --samples 100 -j 5`, 2026-12-20, all 100 seeds with
+figures): worst locked phase 0.192 deg (seed 23), smallest swing 0.525 V (seed 58), largest peak
+VCE 1.462 V at 1.5 V (seed 57), f0 126.8 to 129.2 GHz, start-up 0.68 to 0.81 ns, tail VCE at
+least 0.328 V. Without mismatch the same run reads 0.025 deg, 0.638 V and 1.425 V. The swing
+moves by -0.11 to +0.10 V with the seeds, so a seed like 58 at slow_cold (0.53 V there without
+mismatch) would fall under the 0.5 V row. The specification holds mismatch to typical only, and
+no row covers it; it shares the cause of swing_hot, a swing that is current-limited at the slow
+end.
+
+`make vce-mismatch` runs the pair at fast process, 1.6 V, -20 C over 10 fixed seeds on the same
+extracted core (`signoff sim ... --samples 10 -j 3`, 2026-12-20): peak VCE 1.518 to 1.571 V (seed
+7), against 1.541 V without mismatch and the 1.6 V row; swing 0.776 to 0.906 V, locked phase at
+most 0.186 deg.
+
+## Tail buses crossed at the axis
+
+On the first drawn core the locked phase at zero detune was 0.00135 deg at tt (coupling
+testbench, extracted), over the 0.001 deg row phase_floor. It was a layout offset, not the
+testbench's floor: B's tail bus ran above A's along the whole tail row, so B's straps and its
+riser to the element were longer, and ea and eb carried 28.3 and 30.7 fF. Each bus now runs low
+on its own element's side of the axis and high on the other, and the two cross at the axis (ea
+on Metal4, eb on Metal3). They are mirror images but for the crossing: 29.209 and 29.218 fF in
+the extraction. The zero-detune phase at tt is 3.7e-6 deg (coupling testbench, extracted core,
+`signoff sim signoff/tiamesh.toml coupling --corner tt`).
+
+## CI time
+
+CI took about 36 minutes on 8 cores and about 205 CPU-minutes (CI run of 2026-12-20), against
+30 minutes and 100 CPU-minutes. A pair run at tt on the extracted core took 145 s, 142 s of it
+in the transient and 118 s of that in device evaluation, over 48,005 time points. Three causes
+and their fixes:
+
+- The start-up noise held each sample for 0.5 ps. Every sample is a breakpoint, after which
+  ngspice restarts at first order with a tenth of the step, so the noise set the time points.
+  The samples are 2 ps now, with sigma scaled by 1/(sqrt(2T) sinc(pi f0 T)) so that the density
+  at f0 is unchanged (benches/startup_noise.spice, shared by the pair, kick and harmonic
+  testbenches; the coupling testbench and the network's line noise use the same 2 ps).
+- Gear integration at 0.1 ps. Gear damps an oscillation numerically, so a larger step lowers f0
+  and the swing. The trapezoidal rule at 0.2 ps keeps them (pair testbench, extracted core):
+
+  | Run | f0 (GHz) | Swing (V) | Phase at 0.5 % (deg) | Peak VCE (V) | Time points | CPU |
+  |---|---|---|---|---|---|---|
+  | tt, Gear 0.1 ps, 0.5 ps noise | 128.31 | 0.6344 | 0.0249 | 1.4104 | 48,005 | 145 s |
+  | tt, Gear 0.2 ps, 2 ps noise | 127.75 | 0.6285 | 0.0234 | 1.4127 | 23,056 | 94 s |
+  | tt, trapezoidal 0.2 ps, 2 ps noise | 128.24 | 0.6373 | 0.0250 | 1.4175 | 19,505 | 81 s |
+  | fast, 1.6 V, -20 C, Gear 0.1 ps | 130.78 | 0.8240 | 0.0264 | 1.5316 | | |
+  | fast, 1.6 V, -20 C, trapezoidal 0.2 ps | 130.71 | 0.8282 | 0.0237 | 1.5313 | | |
+  | slow, 1.4 V, 85 C, Gear 0.1 ps | 125.59 | 0.4223 | 0.0237 | 1.2452 | | |
+  | slow, 1.4 V, 85 C, trapezoidal 0.2 ps | 125.53 | 0.4220 | 0.0163 | 1.2482 | | |
+
+  A relative tolerance of 1e-3 in the pair testbench saved another 9 % but moved the tail VCE
+  by 6 mV, so it stays at 1e-4. The coupling testbench runs at 0.2 ps and its half-step run at
+  0.1 ps: half-step change 0.00008 deg, floor 3.7e-6 deg at tt.
+- Each tail emitter switch was drawn with two fingers, and the extraction lists each finger as a
+  PSP device, so 38 of the core's 46 NMOS were switch fingers. A copy of the netlist with the
+  parallel fingers merged ran in 61 s against 78 s. The switches are one finger of 4 um now
+  (24 NMOS), with the switch row 2 um lower. Halving the fingers of the bias PMOS as well broke
+  the kit's latch-up rule (P+ more than 20 um from a well tie at 23.5 um fingers), so they stay
+  as drawn.
+
+The wake-up testbench ran Gear with a 1e-4 tolerance: 218,000 time points, 17 CPU-minutes at
+tt, with steps of 0.05 to 0.11 ps while oscillating and 78,000 points before core_en, where
+only the line noise moves. It judges function, start-up, peak VCE and power over the whole
+wake-up, and the precise figures are the pair testbench's, so it now runs the trapezoidal rule
+with ngspice's own tolerance and step control. The line noise is held 4 ps a sample (the same
+density at f0, 9.2 uA a sample) and the run ends 0.5 ns after READY. At tt on the extracted
+core (runs by hand of the testbench's deck):
+
+| Run | Swing at READY (V) | f0 (GHz) | Start-up (ns) | Peak VCE (V) | Power (mW) | Phase at READY (deg) | Time points |
+|---|---|---|---|---|---|---|---|
+| trapezoidal, 0.2 ps, 1e-4, 2 ps noise (reference, 12 CPU-minutes) | 0.655 | 128.31 | 0.69 | 1.386 | 7.457 | 0.019 | 182,700 |
+| trapezoidal, own steps and tolerance, 2 ps noise | 0.653 | 127.99 | 0.70 | 1.389 | 7.459 | 0.028 | 92,000 |
+| trapezoidal, own steps and tolerance, 4 ps noise | 0.654 | 127.95 | 0.73 | 1.396 | 7.461 | 0.020 | 73,800 |
+
+The bias testbench held a 5 ps step over 202 ns to take a reference step 100 ns after a
+settling of under 8 ns; it now steps the reference at 42 ns, ends at 72 ns and steps at 10 ps
+(tt: settle 3.89 against 3.92 ns, tail 2.2812 against 2.2811 mA, about 20 s against 100 s). The
+pd testbench averages four clock cycles in place of ten (4.452 uA at fast_hot, as before).

@@ -25,7 +25,8 @@ Rport port 0 50
 * START-UP NOISE
 .include $ROOT/benches/startup_noise.spice
 
-* The trapezoidal rule at 0.2 ps, as in the pair testbench (design notes, section CI time).
+* The trapezoidal rule at 0.2 ps, 20 steps a cycle of the second harmonic (design notes, section
+* CI time).
 .options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1

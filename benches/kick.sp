@@ -48,7 +48,7 @@ Ghold_b cb_p cb_n tank 0 {drive_amp*(1k + tank_r)/tank_r}
 * START-UP NOISE
 .include $ROOT/benches/startup_noise.spice
 
-* The trapezoidal rule at 0.2 ps, as in the pair testbench (design notes, section CI time).
+* The trapezoidal rule at 0.25 ps, as in the pair testbench (design notes, section CI time).
 .options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
@@ -62,7 +62,7 @@ alterparam drive_freq=$resonance_a
 reset
 
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(release)
-tran 0.2p 3.2n 0 0.2p
+tran 0.25p 3.2n 0 0.25p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let core_en = v(core_en)

@@ -25,8 +25,8 @@ xperiphery vcc 0 pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n
 * START-UP NOISE
 .include $ROOT/benches/startup_noise.spice
 
-* The trapezoidal rule adds no numerical damping, so at 0.2 ps (39 steps a cycle) it keeps f0
-* within 0.1 % and the swing within 0.5 % of a 0.1 ps Gear run, where 0.2 ps Gear loses 0.4 %
+* The trapezoidal rule adds no numerical damping, so at 0.25 ps (31 steps a cycle) it keeps f0
+* within 0.2 % and the swing within 0.5 % of a 0.1 ps Gear run, where 0.2 ps Gear loses 0.4 %
 * and 0.9 % (design notes, section CI time).
 .options method=trap reltol=1e-4 rshunt=1e12
 .control
@@ -37,7 +37,7 @@ set numdgt=12
 
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(xdut.ea) v(xdut.eb)
 + v(xdut.xm.emitter_a0) v(xdut.xm.emitter_b0)
-tran 0.2p 3n 0 0.2p
+tran 0.25p 3n 0 0.25p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let core_en = v(core_en)

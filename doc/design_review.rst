@@ -381,7 +381,8 @@ Cases found while building
      - minor
      - Each bus runs low on its own element's side of the axis and high on the other, and the
        two cross at the axis, so they are mirror images but for the crossing: 29.209 and
-       29.218 fF. The zero-detune phase at tt is 3.7e-6 deg (coupling testbench, extracted).
+       29.218 fF. The zero-detune phase at tt is 4.6e-6 deg (coupling testbench, extracted
+       core, CI run of 2026-12-20).
      - ``coupling`` floor_deg (row phase_floor)
    * - F5
      - Probes two levels down (the pair inside a testbench) do not reach the extracted core.

@@ -337,8 +337,8 @@ testbench's floor: B's tail bus ran above A's along the whole tail row, so B's s
 riser to the element were longer, and ea and eb carried 28.3 and 30.7 fF. Each bus now runs low
 on its own element's side of the axis and high on the other, and the two cross at the axis (ea
 on Metal4, eb on Metal3). They are mirror images but for the crossing: 29.209 and 29.218 fF in
-the extraction. The zero-detune phase at tt is 3.7e-6 deg (coupling testbench, extracted core,
-`signoff sim signoff/tiamesh.toml coupling --corner tt`).
+the extraction. The zero-detune phase at tt is 4.6e-6 deg (coupling testbench, extracted core,
+CI run of 2026-12-20).
 
 ## CI time
 
@@ -353,7 +353,8 @@ and their fixes:
   at f0 is unchanged (benches/startup_noise.spice, shared by the pair, kick and harmonic
   testbenches; the coupling testbench and the network's line noise use the same 2 ps).
 - Gear integration at 0.1 ps. Gear damps an oscillation numerically, so a larger step lowers f0
-  and the swing. The trapezoidal rule at 0.2 ps keeps them (pair testbench, extracted core):
+  and the swing. The trapezoidal rule at 0.2 ps keeps them (pair testbench, extracted core,
+  first drawn core, runs by hand of the testbench's deck):
 
   | Run | f0 (GHz) | Swing (V) | Phase at 0.5 % (deg) | Peak VCE (V) | Time points | CPU |
   |---|---|---|---|---|---|---|
@@ -365,9 +366,13 @@ and their fixes:
   | slow, 1.4 V, 85 C, Gear 0.1 ps | 125.59 | 0.4223 | 0.0237 | 1.2452 | | |
   | slow, 1.4 V, 85 C, trapezoidal 0.2 ps | 125.53 | 0.4220 | 0.0163 | 1.2482 | | |
 
-  A relative tolerance of 1e-3 in the pair testbench saved another 9 % but moved the tail VCE
-  by 6 mV, so it stays at 1e-4. The coupling testbench runs at 0.2 ps and its half-step run at
-  0.1 ps: half-step change 0.00008 deg, floor 3.7e-6 deg at tt.
+  On the final core (crossed buses, one-finger switches) 0.25 ps against 0.2 ps moves f0 by
+  -0.1 GHz, the swing by at most 0.3 mV, peak VCE by at most 0.6 mV and the tail VCE by 0.2 mV
+  at tt, slow_cold and fast process, 1.6 V, -20 C, and takes about 20 % less time, so the pair
+  and kick testbenches run at 0.25 ps. The harmonic testbench stays at 0.2 ps, 20 steps a cycle
+  of the second harmonic. A relative tolerance of 1e-3 in the pair testbench saved another 9 %
+  but moved the tail VCE by 6 mV, so it stays at 1e-4. The coupling testbench runs at 0.2 ps and
+  its half-step run at 0.1 ps: half-step change 0.00008 deg, floor 4.6e-6 deg at tt.
 - Each tail emitter switch was drawn with two fingers, and the extraction lists each finger as a
   PSP device, so 38 of the core's 46 NMOS were switch fingers. A copy of the netlist with the
   parallel fingers merged ran in 61 s against 78 s. The switches are one finger of 4 um now

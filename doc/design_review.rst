@@ -396,10 +396,11 @@ Cases found while building
        ran Gear at a 1e-4 tolerance over 218,000 time points, and each finger of the 19 tail
        switches was a PSP device of its own.
      - serious
-     - 2 ps noise samples (4 ps for the line noise), the trapezoidal rule at 0.2 ps, the
-       wake-up at ngspice's own step control and tolerance, one-finger tail switches, and
-       shorter bias and pd runs, each compared with the former settings (design notes, section
-       CI time).
+     - 2 ps noise samples (4 ps for the line noise), the trapezoidal rule at 0.25 ps in the
+       pair and kick testbenches and 0.2 ps in the others, the wake-up at ngspice's own step
+       control and tolerance, one-finger tail switches, and shorter bias and pd runs, each
+       compared with the former settings (design notes, section CI time). CI on a clean clone:
+       15.5 minutes and 88 CPU-minutes.
      - the CI run's own time (README)
    * - F7
      - The detune search swept 105 to 140 GHz, so on the schematic, which runs near 140 to

@@ -398,3 +398,11 @@ The bias testbench held a 5 ps step over 202 ns to take a reference step 100 ns 
 settling of under 8 ns; it now steps the reference at 42 ns, ends at 72 ns and steps at 10 ps
 (tt: settle 3.89 against 3.92 ns, tail 2.2812 against 2.2811 mA, about 20 s against 100 s). The
 pd testbench averages four clock cycles in place of ten (4.452 uA at fast_hot, as before).
+
+The whole of `.ci/run` on a clean clone (CI run of 2026-12-20, commit "Run the pair and kick
+testbenches at 0.25 ps", 8 cores) took 15.5 minutes and 88 CPU-minutes, against about 36
+minutes and 205 CPU-minutes before; with the pair at 0.2 ps it had taken 17.2 minutes and 97
+CPU-minutes. The runs' own folders give the split in seconds, eight runs at a time: pair 1,816
+over 29 runs, wake-up 1,304 over 4, coupling 1,247 over 3, kick 241, harmonic 206, bias 67, pd
+67; the core's own configuration adds its three pair runs. On a 2-core machine the same CPU time
+is about 45 minutes, under CI's 120-minute stop.

@@ -3,7 +3,8 @@
 * 2 ps a sample. Every sample is a breakpoint that restarts the integration, so 2 ps rather
 * than 0.5 ps halves the time points of a run. The including deck defines noise_sigma = 0,
 * places the collectors on ca_p, ca_n, cb_p and cb_n, and includes this file after its detune
-* search; the block below sizes the sources from a .noise run with the tails off.
+* search where it has one; the block below sizes the sources from a .noise run with the tails
+* off.
 Ina_p 0 ca_p dc 0 ac 1 trrandom(2 2p 0 {noise_sigma} 0)
 Ina_n 0 ca_n trrandom(2 2p 0 {noise_sigma} 0)
 Inb_p 0 cb_p trrandom(2 2p 0 {noise_sigma} 0)

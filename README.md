@@ -95,9 +95,10 @@ so the row stays open with its best figure. The swing at slow process, 1.4 V, 85
 with slow passives and HBTs at 1.6 V, 85 C (0.491 V).
 
 Mismatch outside CI, on the extracted core (design notes, section Mismatch over 100 seeds):
-`make mismatch` over 100 fixed seeds at tt gives a worst locked phase of 0.192 deg (seed 23), a
-smallest swing of 0.525 V (seed 58) and a largest peak VCE of 1.462 V; `make vce-mismatch` over
-10 seeds at fast process, 1.6 V, -20 C gives peak VCE 1.518 to 1.571 V.
+`make mismatch` (its signoff sim command, run with -j 5, 2026-12-20) over 100 fixed seeds at tt
+gives a worst locked phase of 0.192 deg (seed 23), a smallest swing of 0.525 V (seed 58) and a
+largest peak VCE of 1.462 V, with no failed seed; `make vce-mismatch` (likewise, -j 3) over 10
+seeds at fast process, 1.6 V, -20 C gives peak VCE 1.518 to 1.571 V.
 
 CI time: the CI run on a clean clone took 15.5 minutes on 8 cores and 88 CPU-minutes, the whole
 of `.ci/run` with both configurations (design notes, section CI time).

@@ -290,7 +290,7 @@ Each block's shortest testbenches were run once, outside CI, where the specifica
 cross (`make crossings`: pair, bias, loop and pd, extracted core, 0.5 % detune). The pair at the
 first two crossings is the sign-off run's own (rows swing_hot and vce_peak). Two crossings miss
 the swing row, both where the HBTs are slow and hot. The table is the run of 2026-12-20 on the
-core with crossed tail buses and one-finger switches; the first drawn core gave the same two
+core with crossed tail buses and one-finger switches, pair testbench at 0.2 ps; the first drawn core gave the same two
 misses (0.422 and 0.488 V).
 
 | Crossing | Pair swing (V) | Peak VCE (V) | f0 (GHz) | Bias settle (ns) | Loop margin (deg) | PD current (uA) |
@@ -315,8 +315,8 @@ in signoff/pending.
 `make mismatch` runs the pair at 0.5 % detune at tt over 100 fixed seeds on the extracted core.
 The first record was partial (60 seeds of the first drawn core before the run was stopped for
 CI: worst locked phase 0.299 deg at seed 62). The whole run on the core with crossed tail buses
-and one-finger switches (`signoff sim ... --samples 100 -j 5`, 2026-12-20, all 100 seeds with
-figures): worst locked phase 0.192 deg (seed 23), smallest swing 0.525 V (seed 58), largest peak
+and one-finger switches (`signoff sim ... --samples 100 -j 5`, 2026-12-20, pair testbench at
+0.2 ps, all 100 seeds with figures): worst locked phase 0.192 deg (seed 23), smallest swing 0.525 V (seed 58), largest peak
 VCE 1.462 V at 1.5 V (seed 57), f0 126.8 to 129.2 GHz, start-up 0.68 to 0.81 ns, tail VCE at
 least 0.328 V. Without mismatch the same run reads 0.025 deg, 0.638 V and 1.425 V. The swing
 moves by -0.11 to +0.10 V with the seeds, so a seed like 58 at slow_cold (0.53 V there without
@@ -325,7 +325,7 @@ no row covers it; it shares the cause of swing_hot, a swing that is current-limi
 end.
 
 `make vce-mismatch` runs the pair at fast process, 1.6 V, -20 C over 10 fixed seeds on the same
-extracted core (`signoff sim ... --samples 10 -j 3`, 2026-12-20): peak VCE 1.518 to 1.571 V (seed
+extracted core (`signoff sim ... --samples 10 -j 3`, 2026-12-20, pair testbench at 0.2 ps): peak VCE 1.518 to 1.571 V (seed
 7), against 1.541 V without mismatch and the 1.6 V row; swing 0.776 to 0.906 V, locked phase at
 most 0.186 deg.
 

@@ -4,8 +4,9 @@
 * finds that share from the small-signal resonance of each element, taps open and tails on,
 * at +1 % and -1 % with k_detune = 1, and sets k_detune to it, so that B's free-running offset
 * is the set detune at every corner. The sweep reaches well past the f0 row's 110 to 140 GHz,
-* so that the schematic, which has no wire loads and runs near 140 GHz, is searched as well. The including deck defines the parameters detune, rtap,
-* k_detune, core_init and search_ac, and passes them to the pair.
+* so that the schematic, which has no wire loads and runs near 140 GHz, is searched as well.
+* The including deck defines the parameters detune, rtap, k_detune, core_init and search_ac,
+* and passes them to the pair.
 
 * SEARCH SOURCES
 * Differential test currents into each element's collectors, silent outside the search.

@@ -406,3 +406,15 @@ CPU-minutes. The runs' own folders give the split in seconds, eight runs at a ti
 over 29 runs, wake-up 1,304 over 4, coupling 1,247 over 3, kick 241, harmonic 206, bias 67, pd
 67; the core's own configuration adds its three pair runs. On a 2-core machine the same CPU time
 is about 45 minutes, under CI's 120-minute stop.
+
+## Detune search on the schematic
+
+The schematic column's first run (`signoff sim signoff/tiamesh.toml ... --schematic`,
+2026-12-20) failed every pair, kick and coupling run at tt and fast_hot: the schematic, with no
+wire loads, resonates near 140 to 146 GHz, the detune search swept only 105 to 140 GHz, and with
+no resonance found k_detune had no value, so the operating points that followed failed too. The
+search now sweeps 100 to 160 GHz at the same 0.1 GHz spacing, and the schematic runs give
+figures (README, schematic column). The kick testbench still stops on the schematic with a step
+too small in a core HBT about 0.1 ns after the 48 mA drive comes on, with the trapezoidal rule
+at 0.25 ps, Gear at 0.2 ps and the former Gear at 0.1 ps alike; on the extracted core it runs at
+every corner. It is listed in signoff/pending (schematic_view).

@@ -416,5 +416,5 @@ no resonance found k_detune had no value, so the operating points that followed 
 search now sweeps 100 to 160 GHz at the same 0.1 GHz spacing, and the schematic runs give
 figures (README, schematic column). The kick testbench still stops on the schematic with a step
 too small in a core HBT about 0.1 ns after the 48 mA drive comes on, with the trapezoidal rule
-at 0.25 ps, Gear at 0.2 ps and the former Gear at 0.1 ps alike; on the extracted core it runs at
+at 0.2 ps, Gear at 0.2 ps and the former Gear at 0.1 ps alike; on the extracted core it runs at
 every corner. It is listed in signoff/pending (schematic_view).

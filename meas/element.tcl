@@ -38,8 +38,7 @@ proc Tone {waves t0 t1} {
 }
 
 # Frequency in Hz and swing in V of each step, with the injected levels.
-proc Steps {waves} {
-    global schedule settle
+proc Steps {waves schedule settle} {
     set time [oscmeas::column $waves time]
     set steps [dict create]
     foreach {name start end} $schedule {
@@ -187,7 +186,7 @@ proc LockedPhase {slopeA slopeW join swing mismatch offset} {
 }
 
 proc main {argv} {
-    global tap_angle schedule
+    global tap_angle schedule settle
     set folder [lindex $argv 0]
     set z0 {}
     foreach {key value} [lrange $argv 1 end] {
@@ -201,7 +200,7 @@ proc main {argv} {
 
     # INJECTION STEPS
     set waves [Waves $folder element_steps.dat]
-    set steps [Steps $waves]
+    set steps [Steps $waves $schedule $settle]
     set vce [oscmeas::peak [oscmeas::column $waves time] \
         [list [oscmeas::column $waves vce_p] [oscmeas::column $waves vce_n]] [lindex $schedule 1]]
     set nominal [dict get $steps nominal_late]
@@ -269,10 +268,12 @@ proc main {argv} {
     return $figures
 }
 
-if {[catch {main $argv} figures]} {
-    puts stderr "element.tcl: $figures"
-    exit 1
-}
-dict for {name value} $figures {
-    puts "$name = [format %.9g $value]"
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} figures]} {
+        puts stderr "element.tcl: $figures"
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts "$name = [format %.9g $value]"
+    }
 }

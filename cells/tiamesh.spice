@@ -1,5 +1,5 @@
 * tiamesh: the macro, with its interface cells
-* A testbench includes one view of tiamesh_seq beside this file: the synthesised cells
+* A testbench includes one view of tiamesh_seq beside this file: the routed cells
 * (build/seq/tiamesh_seq.spice) or the RTL in d_cosim (build/seq/tiamesh_seq_cosim.spice).
 
 .include $ROOT/cells/tiamesh_pair.spice

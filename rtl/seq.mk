@@ -13,10 +13,18 @@ seq-syn: $(SEQ_BUILD)/tiamesh_seq.v $(SEQ_BUILD)/tiamesh_seq.spice
 seq-cosim: $(SEQ_BUILD)/tiamesh_seq_cosim.spice
 
 # SYNTHESIS
-$(SEQ_BUILD)/tiamesh_seq.v $(SEQ_BUILD)/tiamesh_seq.spice &: $(SEQ_RTL) syn/synth.tcl
+$(SEQ_BUILD)/tiamesh_seq.v: $(SEQ_RTL) syn/synth.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p $(SEQ_BUILD)
 	TMPDIR=/tmp yosys -q -l $(SEQ_BUILD)/synth.log -c syn/synth.tcl
+
+# ROUTED NETLIST
+# The transistor-level testbenches simulate the routed cells, so the stock flow runs in the build.
+$(SEQ_BUILD)/tiamesh_seq.spice: $(SEQ_RTL) $(wildcard flow/*)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p $(SEQ_BUILD)
+	env -u SIGNOFF_DIR tclsh flow/flow.tcl
+	cp build/flow/tiamesh_seq.spice $@
 
 # KIT CLOCK-GATE MODEL
 # Only the clock gate and its latch primitive are taken from the kit's Verilog,

@@ -74,9 +74,9 @@ proc main {argv} {
     set problems {}
 
     # free-running offsets, each element alone
-    set alone [FreeFrequency [Waves $folder alone_a.dat] vda 1.5]
-    set plus [expr {[FreeFrequency [Waves $folder alone_b_plus.dat] vdb 1.5] / $alone - 1.0}]
-    set minus [expr {[FreeFrequency [Waves $folder alone_b_minus.dat] vdb 1.5] / $alone - 1.0}]
+    set alone [FreeFrequency [Waves $folder alone_a.dat] vda 0.6]
+    set plus [expr {[FreeFrequency [Waves $folder alone_b_plus.dat] vdb 0.6] / $alone - 1.0}]
+    set minus [expr {[FreeFrequency [Waves $folder alone_b_minus.dat] vdb 0.6] / $alone - 1.0}]
     dict set figures offset_plus_pct [expr {100.0 * $plus}]
     dict set figures offset_minus_pct [expr {100.0 * $minus}]
     dict set figures offset_ratio [expr {($plus - $minus) / (2.0 * $set_detune)}]

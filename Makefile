@@ -8,7 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 LEAVES := tiamesh_osc tiamesh_mirror tiamesh_vbias
 
-.PHONY: all cells wake test tcl-test signoff plots clean mismatch vce-mismatch crossings
+.PHONY: all cells wake test tcl-test signoff plots clean mismatch vce-mismatch crossings model-detune \
+  temperature
 
 all: cells seq-syn seq-cosim layout
 
@@ -87,3 +88,15 @@ crossings: all
 	    --at detune=0.005 --samples 0 --out build/crossings/$$1_$$2_$$3_pair || missed="$$missed $$crossing:pair"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "crossings with a missed row or a failed run:$$missed"; exit 1; fi
+
+# The model and the transistors against detune at typical, with the closed form beside them.
+MODEL_DETUNES := -0.02,-0.015,-0.01,-0.005,0,0.005,0.01,0.015,0.02
+
+model-detune: all
+	signoff sim signoff/tiamesh.toml model --corner tt --at detune=$(MODEL_DETUNES) -j 3 \
+	  --out build/model_detune
+
+# f0 and swing over temperature at the three supplies, typical process.
+temperature: all
+	signoff sim signoff/tiamesh.toml pair --corner tt --at temp=-20,27,85 --at vdd=1.4,1.5,1.6 \
+	  --at detune=0.005 --samples 0 -j 3 --out build/temperature

@@ -34,29 +34,60 @@ foreach t $time a [oscmeas::column $waves vda] b [oscmeas::column $waves vdb] \
 }
 write_columns [file join $scratch wake.txt] $rows
 
-# LOCKED PHASE AGAINST THE CLOSED FORM
-set handle [open [run_file coupling post.log]]
-set figures [dict create]
-foreach line [split [read $handle] \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-        dict set figures $name $value
+# Figures of a run folder's log, as printed "name = value" lines.
+proc figures {path names} {
+    if {![file readable $path]} {
+        error "no $path: run the make target that records it first"
     }
-}
-close $handle
-foreach name {offset_plus_pct offset_minus_pct phase_plus_deg phase_minus_deg floor_deg q_loaded rtank_ohm z0_ohm} {
-    if {![dict exists $figures $name]} {
-        error "coupling post.log has no $name"
+    set handle [open $path]
+    set found [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set found $name $value
+        }
     }
+    close $handle
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$path has no $name"
+        }
+    }
+    return $found
 }
-write_columns [file join $scratch phase_measured.txt] [list \
-    [list [dict get $figures offset_minus_pct] [dict get $figures phase_minus_deg]] \
-    [list 0 [dict get $figures floor_deg]] \
-    [list [dict get $figures offset_plus_pct] [dict get $figures phase_plus_deg]]]
-set strength [expr {[dict get $figures q_loaded] * pow([dict get $figures z0_ohm] * tan(acos(-1) / 8.0) / [dict get $figures rtank_ohm], 2)}]
+
+# LOCKED PHASE AGAINST DETUNE
+# make model-detune: the model testbench at tt, each detune a run of its own
+set rows {}
+foreach folder [glob -nocomplain -type d [file join $root build model_detune spec model tt_detune_*]] {
+    set found [figures [file join $folder command.log] \
+        {offset_pct model_phase_deg transistor_phase_deg closed_form_deg}]
+    lappend rows [list [dict get $found offset_pct] [dict get $found transistor_phase_deg] \
+        [dict get $found model_phase_deg] [dict get $found closed_form_deg]]
+}
+if {[llength $rows] < 7} {
+    error "[llength $rows] detune runs under build/model_detune, at least 7 are needed: run make model-detune"
+}
+write_columns [file join $scratch phase_detune.txt] [lsort -real -index 0 $rows]
+
+# TEMPERATURE
+# make temperature: the pair testbench at tt over temperature and supply
+foreach vdd {1.4 1.5 1.6} {
+    set rows {}
+    foreach temp {-20 27 85} {
+        set matches [glob -nocomplain -type d [file join $root build temperature spec pair \
+            "tt_*temp_[format %.1f $temp]_vdd_${vdd}"]]
+        if {[llength $matches] != 1} {
+            error "no single run at $temp C and $vdd V under build/temperature: run make temperature"
+        }
+        set found [figures [file join [lindex $matches 0] post.log] {f0_ghz swing_v}]
+        lappend rows [list $temp [dict get $found f0_ghz] [dict get $found swing_v]]
+    }
+    write_columns [file join $scratch temperature_$vdd.txt] $rows
+}
 
 set script [file join $scratch plots.gp]
 set handle [open $script w]
-puts $handle [string map [list @SCRATCH@ $scratch @DOC@ [file join $root doc] @STRENGTH@ $strength] {
+puts $handle [string map [list @SCRATCH@ $scratch @DOC@ [file join $root doc]] {
 set terminal pngcairo size 900,420 font ",10" noenhanced
 set grid
 set key left top
@@ -78,14 +109,26 @@ unset logscale y
 unset y2tics
 unset y2label
 set yrange [*:*]
+set xrange [*:*]
 set output "@DOC@/phase.png"
-set title "Locked phase of B against A at tt, extracted core (signoff run, coupling testbench)"
+set title "Locked phase of B against A at tt (make model-detune, extracted core and model)"
 set xlabel "free-running offset of B, taps opened (%)"
 set ylabel "phase (deg)"
-set xrange [-1.2:1.2]
-plot 2*atan(x/100*@STRENGTH@)*180/pi with lines title "closed form", \
-     "@SCRATCH@/phase_measured.txt" using 1:2 with points pt 7 ps 1.5 title "transistors"
+plot "@SCRATCH@/phase_detune.txt" using 1:2 with linespoints pt 7 ps 1.2 title "transistors", \
+     "" using 1:3 with linespoints pt 6 ps 1.2 title "model", \
+     "" using 1:4 with lines dt 2 title "closed form"
+set terminal pngcairo size 900,380 font ",10" noenhanced
+set output "@DOC@/temperature.png"
+set multiplot layout 1,2 title "Pair at tt, 0.5 % detune (make temperature, extracted core)"
+set xlabel "temperature (C)"
+set ylabel "f0 (GHz)"
+set key left bottom
+plot for [v in "1.4 1.5 1.6"] "@SCRATCH@/temperature_".v.".txt" using 1:2 with linespoints pt 7 title v." V"
+set ylabel "swing, smaller element (V)"
+plot for [v in "1.4 1.5 1.6"] "@SCRATCH@/temperature_".v.".txt" using 1:3 with linespoints pt 7 title v." V", \
+     0.5 with lines dt 2 lc rgb "black" title "0.5 V row"
+unset multiplot
 }]
 close $handle
 exec gnuplot $script
-puts "wrote doc/wake.png and doc/phase.png"
+puts "wrote doc/wake.png, doc/phase.png and doc/temperature.png"

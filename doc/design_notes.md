@@ -418,3 +418,46 @@ figures (README, schematic column). The kick testbench still stops on the schema
 too small in a core HBT about 0.1 ns after the 48 mA drive comes on, with the trapezoidal rule
 at 0.2 ps, Gear at 0.2 ps and the former Gear at 0.1 ps alike; on the extracted core it runs at
 every corner. It is listed in signoff/pending (schematic_view).
+
+## The model locked in antiphase
+
+The first real-number model integrated each element's envelope, (bW - j gW) da/dt = -Y(A) a
+minus the join's current, with the element linearised about its free-running state and the
+join's admittance from an AC run of the network. Its locked state is exactly the linear model's
+of the element testbench, but with the lossy join it locked in antiphase at 0.91 V. For the
+out-of-phase mode the join is a reactance of 4 Z0 tan(pi/8) between the collectors (the AC run
+gives 0.0206 S against 0.0201 S), which moves that mode about 100 GHz away, where the linear
+element says nothing, and the join's conductance there is 1.2 mS lower than with the taps open.
+So the model gave the out-of-phase mode more gain than the in-phase mode, while the transistors
+(kick testbench) return to in-phase. The model now integrates the in-phase envelope alone and
+lets the ratio of the out-of-phase to the in-phase envelope relax, at the loaded tank's rate
+w0/2Q, to the value that balances the out-of-phase currents. The locked state is unchanged
+(the ideal join gives +0.0178 deg in both forms), and every start phase up to 170 deg locks
+in phase within about 0.1 ns.
+
+## The model's conductance slope had the wrong sign
+
+The model testbench first stepped B's collector capacitance by 0.1 fF, as the element testbench
+does at 0.1 ps over 0.4 ns windows. At 0.25 ps over 0.2 ns windows the swing still creeps by
+19 mV over the steps, and the 1.3 mV swing change of the capacitance step gave a conductance
+slope of -0.010 mS/GHz against +0.0031 on the schematic, and a model phase of -0.034 deg. With
+a 1 fF step the slope is +0.0034 mS/GHz and the model gives -0.0223 deg against -0.0211 deg
+from the transistors at tt, 0.5 % detune (model testbench, extracted core, 2026-12-20).
+
+## RTL reset at time zero
+
+PD declared with an initial value of 1 gave the sequencer's flip-flops no reset edge in Icarus,
+so their outputs stayed unknown and READY never rose in the model testbench. The hardware resets
+on the level, and the RTL describes the usual asynchronous reset on the edge. The testbenches
+now raise PD from unknown at time zero, as the supplies do, and the reset test counts every
+unknown output after that edge.
+
+## Logic testbench in two simulators
+
+- Verilator stops on a non-blocking assignment at time zero (INITIALDLY) and on delays that can
+  be zero (ZERODLY). The logic testbench waives both, because the power-up edge and the bench's
+  computed delays are intended.
+- Icarus 13 returned 1 from $isunknown on a concatenation of known values, so the reset test
+  compares the reduction XOR of the outputs with 1'bx.
+- A condition that was already wrong at time zero went unreported, because it changed before
+  its always block waited on it. The testbench checks that first interval on its own.

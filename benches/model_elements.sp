@@ -2,7 +2,8 @@ tiamesh model block runs
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
 .param detune=0.005 noise_sigma=0 rtap=1g k_detune=0.88 core_init=0 search_ac=0
-.param quiet_a=1a quiet_b=1a gstep=0 cstep=0 rtap_join=1m
+.param quiet_a=1a quiet_b=1a gstep=0 cstep=0 rtap_join=1m elements=1
+.csparam elements_set={elements}
 
 * SUPPLY AND REFERENCE
 Vcc vcc 0 {vdd}
@@ -62,36 +63,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* element A alone
-alterparam quiet_b=10p
-reset
-save v(ca_p) v(ca_n) v(core_en) i(vsense_ca)
-tran 0.25p 1.6n 0 0.25p
-let vd = v(ca_p)-v(ca_n)
-let core_en = v(core_en)
-let vca = v(ca_p)
-let ica = i(vsense_ca)
-wrdata alone_a.dat vd core_en vca ica
-
-* element B alone, with the injection steps
-alterparam quiet_b=1a
-alterparam quiet_a=10p
-alterparam gstep=50u
-alterparam cstep=1
-reset
-save v(cb_p) v(cb_n) v(ca_p) v(ca_n) v(core_en) v(inject_g) v(inject_c)
-tran 0.25p 3n 0 0.25p
-let vd = v(cb_p)-v(cb_n)
-let vhold = v(ca_p)-v(ca_n)
-let core_en = v(core_en)
-let conductance = v(inject_g)
-let capacitance = v(inject_c)*1e-15
-wrdata alone_b.dat vd vhold core_en conductance capacitance
-
 * join, taps closed and open, differential currents into each element in turn
-alterparam gstep=0
-alterparam cstep=0
-alterparam quiet_a=1a
 foreach resistance 1m 1g
   set taps = closed
   if $resistance > 1
@@ -112,6 +84,35 @@ foreach resistance 1m 1g
   let za = v(j_ca_p)-v(j_ca_n)
   let zb = v(j_cb_p)-v(j_cb_n)
   wrdata join_model_{$taps}_b.dat za zb
+end
+
+* The join decides whether the pair can lock in phase at all, so it is run first and alone.
+if elements_set > 0
+  * element A alone
+  alterparam quiet_b=10p
+  reset
+  save v(ca_p) v(ca_n) v(core_en) i(vsense_ca)
+  tran 0.25p 1.6n 0 0.25p
+  let vd = v(ca_p)-v(ca_n)
+  let core_en = v(core_en)
+  let vca = v(ca_p)
+  let ica = i(vsense_ca)
+  wrdata alone_a.dat vd core_en vca ica
+
+  * element B alone, with the injection steps
+  alterparam quiet_b=1a
+  alterparam quiet_a=10p
+  alterparam gstep=50u
+  alterparam cstep=1
+  reset
+  save v(cb_p) v(cb_n) v(ca_p) v(ca_n) v(core_en) v(inject_g) v(inject_c)
+  tran 0.25p 3n 0 0.25p
+  let vd = v(cb_p)-v(cb_n)
+  let vhold = v(ca_p)-v(ca_n)
+  let core_en = v(core_en)
+  let conductance = v(inject_g)
+  let capacitance = v(inject_c)*1e-15
+  wrdata alone_b.dat vd vhold core_en conductance capacitance
 end
 .endc
 .end

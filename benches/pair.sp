@@ -37,7 +37,7 @@ set numdgt=12
 
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(xdut.ea) v(xdut.eb)
 + v(xdut.xm.emitter_a0) v(xdut.xm.emitter_b0)
-tran 0.25p 3n 0 0.25p
+tran 0.25p 2.7n 0 0.25p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let core_en = v(core_en)

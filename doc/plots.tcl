@@ -110,6 +110,7 @@ unset y2tics
 unset y2label
 set yrange [*:*]
 set xrange [*:*]
+set key left bottom
 set output "@DOC@/phase.png"
 set title "Locked phase of B against A at tt (make model-detune, extracted core and model)"
 set xlabel "free-running offset of B, taps opened (%)"
@@ -119,6 +120,7 @@ plot "@SCRATCH@/phase_detune.txt" using 1:2 with linespoints pt 7 ps 1.2 title "
      "" using 1:4 with lines dt 2 title "closed form"
 set terminal pngcairo size 900,380 font ",10" noenhanced
 set output "@DOC@/temperature.png"
+unset title
 set multiplot layout 1,2 title "Pair at tt, 0.5 % detune (make temperature, extracted core)"
 set xlabel "temperature (C)"
 set ylabel "f0 (GHz)"

@@ -18,6 +18,7 @@ namespace eval model {
     variable phaseBand 1.0        ;# deg, phase at READY against the settled phase
     variable lockLimit 10.0       ;# deg, settled phase of an in-phase lock
     variable wakes 4
+    variable joinCheck 125e9      ;# Hz, the network's design frequency
 
     # Injection schedule of benches/model_elements.sp: name, start and end of each step in s.
     variable schedule {
@@ -291,6 +292,12 @@ proc model::Wakes {output} {
     return [list $worst $phaseSettled $problems]
 }
 
+# Susceptances that the join adds to the in-phase and the out-of-phase mode.
+proc model::FreeMode {join} {
+    lassign [lmap y $join {lindex $y 1}] aa ab ba bb
+    return [list [expr {0.5 * ($aa + $ab + $ba + $bb)}] [expr {0.5 * ($aa - $ab - $ba + $bb)}]]
+}
+
 # The closed form of the reference paper, the full phase difference in degrees.
 proc model::ClosedForm {offset q rtank} {
     variable z0
@@ -316,6 +323,7 @@ proc model::main {} {
     variable setDetune
     variable z0
     variable tapAngle
+    variable joinCheck
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set; run this bench through signoff"
@@ -332,9 +340,19 @@ proc model::main {} {
         error "detune \"$detune\" is not a number"
     }
 
+    # JOIN
+    # The model lets the mode that the join loads less oscillate. Where that is the
+    # out-of-phase mode, no in-phase lock can follow, and the element runs are not made.
+    set deck [file join $root benches model_elements.sp]
+    Simulate $dir model_join [Deck $deck $header $netlist [dict create detune $detune elements 0]]
+    lassign [FreeMode [Join $dir model $joinCheck]] even odd
+    if {abs($odd) < abs($even)} {
+        error "the join loads the in-phase mode ([format %.4g $even] S) more than the out-of-phase\
+            mode ([format %.4g $odd] S), so the pair cannot lock in phase and the model is not run"
+    }
+
     # BLOCK RUNS
-    Simulate $dir model_elements [Deck [file join $root benches model_elements.sp] $header $netlist \
-        [dict create detune $detune]]
+    Simulate $dir model_elements [Deck $deck $header $netlist [dict create detune $detune elements 1]]
     set a [ElementA $dir]
     set b [ElementB $dir]
 

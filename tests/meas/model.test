@@ -67,6 +67,19 @@ test closed-form-sign {the closed form follows the sign of the offset, 2 atan(d 
     list [near $plus $expected 1e-9] [expr {[model::ClosedForm -0.01 8.0 176.0] < 0}]
 } -result {1 1}
 
+# FREE MODE
+test free-mode {the join as drawn loads the out-of-phase mode, crossed taps the in-phase mode} -body {
+    set y [expr {1.0 / (120.0 * tan($pi / 8.0))}]
+    set drawn [list [list -6e-4 -$y] [list 6e-4 $y] [list 6e-4 $y] [list -6e-4 [expr {-0.99 * $y}]]]
+    set crossed [list [list -6e-4 -$y] [list -6e-4 -$y] [list -6e-4 -$y] [list -6e-4 [expr {-0.99 * $y}]]]
+    set result {}
+    foreach join [list $drawn $crossed] {
+        lassign [model::FreeMode $join] even odd
+        lappend result [expr {abs($odd) > abs($even)}]
+    }
+    set result
+} -result {1 0}
+
 # WAKE-UPS
 proc record {wake ready core aReady bReady phaseReady {aSettled 0.63} {bSettled 0.62} {phaseSettled -0.02}} {
     return [join [list \

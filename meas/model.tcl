@@ -346,9 +346,11 @@ proc model::main {} {
     set deck [file join $root benches model_elements.sp]
     Simulate $dir model_join [Deck $deck $header $netlist [dict create detune $detune elements 0]]
     lassign [FreeMode [Join $dir model $joinCheck]] even odd
+    set figures [dict create join_in_phase_ms [expr {1e3 * $even}] join_out_of_phase_ms [expr {1e3 * $odd}]]
     if {abs($odd) < abs($even)} {
-        error "the join loads the in-phase mode ([format %.4g $even] S) more than the out-of-phase\
-            mode ([format %.4g $odd] S), so the pair cannot lock in phase and the model is not run"
+        return [list $figures [list "the join loads the in-phase mode ([format %.4g $even] S) more\
+            than the out-of-phase mode ([format %.4g $odd] S), so the pair cannot lock in phase and\
+            the model is not run"]]
     }
 
     # BLOCK RUNS
@@ -389,7 +391,8 @@ proc model::main {} {
     # MODEL AND SEQUENCER
     lassign [Wakes [RunModel $dir $fit]] ready phase problems
     set offset [expr {$fb / $fa - 1.0}]
-    set figures [dict create model_phase_deg $phase \
+    dict set figures model_phase_deg $phase
+    set figures [dict merge $figures [dict create \
         closed_form_deg [ClosedForm $offset $q $rtank] \
         freq_a_ghz [expr {1e-9 * $fa}] freq_b_ghz [expr {1e-9 * $fb}] \
         offset_pct [expr {100.0 * $offset}] \
@@ -402,9 +405,11 @@ proc model::main {} {
         q_loaded $q rtank_ohm $rtank stiffness_ms_per_v [expr {1e3 * $stiffness}] \
         am_pm_ghz_per_v [expr {1e-9 * [dict get $fit AM_PM_HZ_PER_V]}] \
         conductance_slope_ms_per_ghz [expr {1e12 * [dict get $fit CONDUCTANCE_SLOPE_S_PER_HZ]}] \
-        join_conductance_ms [expr {1e3 * [dict get $fit JOIN_AA_RE]}]]
+        join_conductance_ms [expr {1e3 * [dict get $fit JOIN_AA_RE]}]]]
     if {[llength $problems] == 0} {
         dict set figures ready_ns $ready
+    } else {
+        set problems [lmap problem $problems {string cat "no ready_ns: " $problem}]
     }
 
     # TRANSISTORS' LOCKED PHASE
@@ -433,6 +438,6 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts "$name = [format %.9g $value]"
     }
     foreach problem $problems {
-        puts stderr "model.tcl: no ready_ns: $problem"
+        puts stderr "model.tcl: $problem"
     }
 }

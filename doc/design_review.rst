@@ -409,3 +409,27 @@ Cases found while building
      - minor
      - The search sweeps 100 to 160 GHz.
      - ``pair``, ``kick``, ``coupling`` with --schematic
+   * - F8
+     - The first real-number model integrated both elements' envelopes with the element
+       linearised near f0. The join moves the out-of-phase mode about 100 GHz away, where that
+       line says nothing, and takes 1.2 mS of line loss off it, so the model locked in
+       antiphase where the transistors lock in phase.
+     - serious
+     - The model integrates the free mode's envelope and lets the other mode's share relax at
+       w0/2Q to its balance (design notes, The model locked in antiphase).
+     - ``model`` ready_ns and phase_error_deg, Tcl tests of meas/model.tcl
+   * - F9
+     - With PD initialised high, the sequencer's flip-flops saw no reset edge in RTL simulation,
+       so their outputs stayed unknown and READY never rose.
+     - serious
+     - The testbenches raise PD from unknown at time zero, as the supplies do, and the reset
+       test counts every unknown output.
+     - ``logic`` reset_unknowns
+   * - F10
+     - The first CI run with the model, logic and flow testbenches took 107.8 CPU-minutes,
+       over 100. The crossed-taps fault reran the whole model testbench at every corner.
+     - serious
+     - The model testbench runs the join first and stops where the join leaves no in-phase
+       mode, the pair testbench ends at 2.7 ns and the coupling testbench's free-running runs
+       at 1.8 ns, each compared with the longer run (design notes, CI time).
+     - the CI run's own time (README)

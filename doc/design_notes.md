@@ -461,3 +461,49 @@ unknown output after that edge.
   compares the reduction XOR of the outputs with 1'bx.
 - A condition that was already wrong at time zero went unreported, because it changed before
   its always block waited on it. The testbench checks that first interval on its own.
+
+## The sequencer through the stock flow
+
+The `flow` testbench (flow/flow.tcl) runs ORFS on tiamesh_seq with the 1.5 V views and times
+the routed design at slow_1p35V_125C and fast_1p65V_m40C, one corner a session. What failed on
+the way:
+
+- The stock power grid needs 53.6 um of core for one pair of TopMetal1 and TopMetal2 straps
+  (PDN-0185). The core is 56.64 by 56.7 um.
+- A core that was not on the row grid was snapped to 52.92 um (IFP-0028). The die and core are
+  given on the 0.48 by 3.78 um site grid.
+- ABC got a clock target of 0, because the platform reads the period from a literal
+  `-period` in the SDC. The SDC sets `clk_period`, and config.mk reads it once, which also saves
+  about 25 CPU-seconds of shells.
+- Clock tree synthesis spent 12 s characterising two buffer types for three sinks. It uses
+  sg13g2_buf_4 alone.
+- The flow's own port buffers duplicated the macro's input cells and enable drivers, so ports
+  are not buffered.
+- A clean route leaves 5_route_drc.rpt empty, which cannot tell clean from missing. The count is
+  read from the route metrics and checked against the report.
+
+The routed design (13 cells, one hold delay cell between the synchroniser stages) also feeds the
+pd testbench: write_cdl takes each cell's pin order from the kit's SPICE, and only the header's
+port order is rewritten, so the hand-written netlist writer in syn/synth.tcl is gone. The idle
+current at fast_hot is 4.565 uA against 4.452 uA with the synthesised netlist, from the clock
+tree, the hold cell and the tie cell (pd testbench, 2026-12-20).
+
+## CI time with the model, logic and flow
+
+The first CI run with the three new testbenches and the two new faults took 1,378 s and 107.8
+CPU-minutes (a three-run model sweep ran beside it), over the 100. The model testbench costs
+about 125 s a corner in its two element runs (A alone 1.6 ns, 41 s; B alone with the injection
+steps 3 ns, 80 s), and the crossed-taps fault reran all of it at every corner. Three changes:
+
+- The model testbench runs the join's AC analyses first. The model lets the mode that the join
+  loads less oscillate, and where that is the out-of-phase mode no in-phase lock can follow,
+  so the element runs are not made and ready_ns gets no value. The crossed-taps fault now
+  stops there, in about 25 s a corner.
+- The pair testbench ends at 2.7 ns in place of 3 ns, with the same 1.2 ns window. From the
+  waveforms of that CI run cut at 2.6 ns, the worst changes were -1.4 % of swing (0.5347 to
+  0.5271 V at slow_cold), -6 mV of tail VCE and 0.005 deg of phase; f0, start-up and peak VCE
+  did not move. The swing still creeps up by about 1 % a nanosecond, so the shorter run reads
+  a little low.
+- The coupling testbench's free-running runs end at 1.8 ns with a 0.6 ns window in place of
+  3 ns and 1.5 ns. The offset ratio from the same waveforms cut that way is unchanged to four
+  digits at every corner (0.9698, 0.9667 and 0.9742).

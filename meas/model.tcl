@@ -324,6 +324,7 @@ proc model::main {} {
     variable z0
     variable tapAngle
     variable joinCheck
+    variable lockLimit
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set; run this bench through signoff"
@@ -380,7 +381,7 @@ proc model::main {} {
     foreach element {A B} swing [list [dict get $a swing] [dict get $b swing]] \
             growth [list [dict get $a growth] [dict get $b growth]] \
             startup [list [dict get $a startup] [dict get $b startup]] {
-        set exponent [expr {$stiffness * $swing / ($q / ($omega * $rtank) * $growth)}]
+        set exponent [expr {$stiffness * $swing / ($bW * $growth)}]
         dict set fit SEED_${element}_V [Seed $swing $growth $exponent $startup]
     }
     foreach name {AA AB BA BB} measured $join reference $ideal {
@@ -391,7 +392,6 @@ proc model::main {} {
     # MODEL AND SEQUENCER
     lassign [Wakes [RunModel $dir $fit]] ready phase problems
     set offset [expr {$fb / $fa - 1.0}]
-    dict set figures model_phase_deg $phase
     set figures [dict merge $figures [dict create \
         closed_form_deg [ClosedForm $offset $q $rtank] \
         freq_a_ghz [expr {1e-9 * $fa}] freq_b_ghz [expr {1e-9 * $fb}] \
@@ -411,6 +411,13 @@ proc model::main {} {
     } else {
         set problems [lmap problem $problems {string cat "no ready_ns: " $problem}]
     }
+
+    # A settled phase outside an in-phase lock is no locked phase to compare.
+    if {abs($phase) > $lockLimit} {
+        lappend problems "no model_phase_deg: the model settles at [format %.4g $phase] deg"
+        return [list $figures $problems]
+    }
+    dict set figures model_phase_deg $phase
 
     # TRANSISTORS' LOCKED PHASE
     # The model is compared with the transistors at typical alone, so only there does the

@@ -90,10 +90,12 @@ crossings: all
 	if [ -n "$$missed" ]; then echo "crossings with a missed row or a failed run:$$missed"; exit 1; fi
 
 # The model and the transistors against detune at typical, with the closed form beside them.
-MODEL_DETUNES := -0.02,-0.015,-0.01,-0.005,0,0.005,0.01,0.015,0.02
+# Zero detune is left out, because both phases there are the benches' floor and their ratio
+# means nothing.
+MODEL_DETUNES := -0.02,-0.015,-0.01,-0.005,0.005,0.01,0.015,0.02
 
 model-detune: all
-	signoff sim signoff/tiamesh.toml model --corner tt --at detune=$(MODEL_DETUNES) -j 3 \
+	signoff sim signoff/tiamesh.toml model --corner tt --at detune=$(MODEL_DETUNES) -j 8 \
 	  --out build/model_detune
 
 # f0 and swing over temperature at the three supplies, typical process.

@@ -435,6 +435,15 @@ w0/2Q, to the value that balances the out-of-phase currents. The locked state is
 (the ideal join gives +0.0178 deg in both forms), and every start phase up to 170 deg locks
 in phase within about 0.1 ns.
 
+## The model's start-up seed
+
+The element runs start from the lines' thermal noise, about 3e-4 V at the collectors before
+core_en, but the envelope does not grow for about 0.35 ns after core_en while the tail current
+comes up, and then grows at about 35 per ns (tt, extracted core). The model's swing grows at
+that fitted rate from core_en, so its fitted seed (about 1e-10 V) is far under the noise floor:
+it holds the tail's turn-on as well, and the model reaches 1 dB of its swing at the transistors'
+0.72 ns. The seed is an equivalent start level, not a noise figure.
+
 ## The model's conductance slope had the wrong sign
 
 The model testbench first stepped B's collector capacitance by 0.1 fF, as the element testbench

@@ -1,0 +1,202 @@
+# tiamesh datasheet
+
+tiamesh is a hard macro for IHP SG13G2 sub-THz imaging chips. Two differential self-feeding
+npn13G2 oscillators (element A and element B) run near 128 GHz and are locked in phase through a
+branched-resonator network, following High-Power Radiation at 1 THz in Silicon (Sections III and
+IV and the Appendix). Each element's quarter-wave collector lines are joined to the other
+element's at pi/8 from the cores. Only the out-of-phase mode sees that joint, so the pair
+oscillates in phase and a frequency offset between the elements leaves a locked phase of a few
+hundredths of a degree. A power-down pin and a small sequencer give a defined wake-up to a READY
+flag.
+
+Unless stated otherwise, a figure comes from the capacitance-extracted layout of tiamesh_core,
+with tiamesh_vbias and the kit's logic cells as schematics and the branched resonators and
+lines as their lumped SPICE model (Q = 10), simulated in ngspice 45. The source column says
+whether a figure comes from the extracted core, the schematic or the real-number model, and the
+run column names the run that made it.
+
+## Block diagram
+
+```
+             VCC                                  VDD
+              |                                    |
+   IREF --> [tiamesh_mirror] --tails--> [tiamesh_osc A]==+        PD  --> [input cell] --+
+              |  pgate              +-> [tiamesh_osc B]==+        CLK --> [input cell] --+
+              v                     |          ||        |                               |
+          [tiamesh_vbias] --VB------+   [tiamesh_network: lines, taps, common node]   [tiamesh_seq]
+                                                 |                                    |  |  |
+                                              rsil feed                      bias_en core_en READY
+   tiamesh_core = osc A + osc B + mirror (drawn block)                 kit buffers to the analog enables
+```
+
+| Block | Contents |
+|---|---|
+| tiamesh_osc | one self-feeding element: npn13G2 pair, emitter and base feedback lines to the network, rppd base feed |
+| tiamesh_mirror | beta-helper npn13G2 mirror from IREF to both tails, with sg13_lv tail switches on core_en |
+| tiamesh_vbias | base bias VB, one Vbe plus 0.3 V from a replica diode and rppd, decoupled by cap_cmim |
+| tiamesh_network | lumped model of the branched resonators, coupling taps and feedback lines, outside the drawn core |
+| tiamesh_seq | clock gate (sg13g2_lgcp_1), two-flop PD release synchroniser, one-cycle counter |
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VCC | supply | 1.4 to 1.6 V | oscillator and bias supply |
+| VDD | supply | same rail as VCC | sequencer and interface cells |
+| VSS | ground | 0 V | |
+| IREF | input | 100 uA drawn out of the pin | reference current, taken by the chip's NMOS reference |
+| PD | input | CMOS | power-down, active high, asynchronous |
+| CLK | input | CMOS, 100 MHz | reference clock, which may keep running in power-down |
+| READY | output | CMOS | high once both elements oscillate and are locked |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VCC = VDD | 1.4 | 1.5 | 1.6 | V |
+| Temperature | -20 | 27 | 85 | C |
+| IREF, drawn out of the pin | | 100 | | uA |
+| CLK frequency | | 100 | | MHz |
+
+The corners are tt (typical process, 1.5 V, 27 C), slow_cold (slow MOS, resistors, capacitors
+and HBTs, 1.4 V, -20 C) and fast_hot (fast, 1.6 V, 85 C). Peak VCE is also judged at 1.6 V at
+both temperature ends of every corner, and the swing at slow process, 1.4 V, 85 C.
+
+## Power-up and power-down
+
+PD must be high while VCC and VDD rise, because no flip-flop of the sequencer has a power-on
+reset. While PD is high the clock is stopped at the pin by the kit's clock gate, the bias and
+both tails are off, and the macro draws only leakage with CLK running.
+
+When PD falls, bias_en rises at once and the bias settles. The clock gate opens at the next low
+phase of CLK, two flip-flops on the gated clock release core_en, which switches on both tails,
+and READY rises one gated clock cycle later. PD to READY is therefore between two and three
+clock periods. When PD rises, bias_en, core_en and READY fall within a gate delay, and the
+oscillation stops within a few tenths of a nanosecond.
+
+## Electrical characteristics
+
+The runs named below are: the CI run, `.ci/run` on a clean clone of commit 147f37b ("Note the
+model, the flow and CI time in the design notes and review", 2026-12-20), whose testbenches are
+those of signoff/tiamesh.toml; make temperature and make model-detune, recorded the same day at
+that commit; and make mismatch and make vce-mismatch, recorded earlier that day on the same
+drawn core. Min and max are over tt, slow_cold and fast_hot, and typical is tt, unless the
+conditions say otherwise.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Oscillation frequency f0 | 0.5 % detune | 126.46 | 128.13 | 130.01 | GHz | extracted | CI run, pair |
+| f0 | typical process, -20 to 85 C, 1.4 to 1.6 V | 127.51 | | 128.65 | GHz | extracted | make temperature |
+| Differential swing, peak, smaller element | 0.5 % detune | 0.529 | 0.633 | 0.735 | V | extracted | CI run, pair |
+| Differential swing, peak, smaller element | slow process, 1.4 V, 85 C | | 0.423 | | V | extracted | CI run, pair (under the 0.5 V row) |
+| Locked phase of B against A | 0.5 % detune, largest over 20-cycle windows | 0.0229 | 0.0236 | 0.0246 | deg | extracted | CI run, pair |
+| Locked phase | +1 % and -1 % detune | 0.0424 | | 0.0484 | deg | extracted | CI run, pair |
+| Locked phase | 0.5 % detune, 10 mismatch seeds at tt | 0.0062 | | 0.185 | deg | extracted | CI run, pair |
+| Locked phase | 0.5 % detune, 100 mismatch seeds at tt | | | 0.192 | deg | extracted | make mismatch |
+| Locked phase over the closed form | +-1 % differenced, tt | | -0.92 | | | extracted | CI run, coupling (under the 0.7 to 1.3 row) |
+| Realised offset over set detune | each element alone, taps open | 0.967 | 0.970 | 0.974 | | extracted | CI run, coupling |
+| Rtank at one collector, V1^2/2P1 | locked, zero detune | 176 | 186 | 195 | ohm | extracted | CI run, coupling |
+| Loaded Q | | 8.3 | 9.1 | 10.2 | | extracted | CI run, coupling |
+| (Z0/Rtank)^2, Z0 = 30 ohm | | 0.0237 | 0.0261 | 0.0291 | | extracted | CI run, coupling |
+| Phase after an out-of-phase kick | released near 184 deg | 0.0234 | 0.0249 | 0.0262 | deg | extracted | CI run, kick |
+| Start-up, core_en to swing within 1 dB | | 0.58 | 0.74 | 0.87 | ns | extracted | CI run, pair |
+| Peak VCE of a core HBT | 1.6 V, -20 C and 85 C | 1.455 | | 1.540 | V | extracted | CI run, pair |
+| Peak VCE of a core HBT | 1.6 V, -20 C, 10 mismatch seeds at fast process | 1.518 | | 1.571 | V | extracted | make vce-mismatch |
+| Tail VCE, mean over the locked window | slow_cold | 0.291 | | | V | extracted | CI run, pair (instantaneous minimum 0.268 V) |
+| Second-harmonic power at the common node | into 50 ohm | -25.1 | -22.6 | -20.9 | dBm | extracted | CI run, harmonic |
+| Swing at READY, smaller element | wake-up from PD | 0.553 | 0.654 | 0.752 | V | extracted | CI run, wake |
+| Phase at READY | 0.5 % detune | 0.0185 | 0.0201 | 0.0205 | deg | extracted | CI run, wake |
+| Start-up inside the wake-up, from core_en | | 0.58 | 0.73 | 1.24 | ns | extracted | CI run, wake |
+| Peak VCE inside the wake-up | each corner's supply and temperature | 1.277 | 1.396 | 1.522 | V | extracted | CI run, wake |
+| Supply power, locked and ready | VCC and VDD | 6.58 | 7.46 | 8.31 | mW | extracted | CI run, wake |
+| Power-down current, CLK running | fast_hot, routed sequencer cells | | | 4.56 | uA | extracted core, routed cells | CI run, pd |
+| Bias settling from bias_en, tails and VB within 1 % | | 3.89 | 3.89 | 6.93 | ns | extracted | CI run, bias |
+| Tail overshoot for a 5 % IREF step | | 0.0045 | 0.0067 | 0.0067 | % | extracted | CI run, bias |
+| Beta-helper loop phase margin | | 78.0 | 78.2 | 79.3 | deg | extracted | CI run, loop |
+| PD falling to READY | PD 1.5 ns before a clock edge | 21.60 | 21.61 | 21.63 | ns | extracted, RTL in co-simulation | CI run, wake |
+| PD falling to READY | PD anywhere in the clock cycle | | 29.9 | 29.9 | ns | model and RTL | CI run, model |
+| Model against transistors, locked phase | 0.5 % detune, tt | | 0.0015 | | deg | model and extracted | CI run, model |
+| Model's locked phase over the transistors' | 0.5 % detune, tt | | 1.07 | | | model and extracted | CI run, model |
+| Sequencer setup slack | slow_1p35V_125C and fast_1p65V_m40C, 100 MHz, 5 % derate | 7.328 | | | ns | routed | CI run, flow |
+| Sequencer hold slack | same | 0.137 | | | ns | routed | CI run, flow |
+| Sequencer routing violations | | | 0 | | | routed | CI run, flow |
+
+At tt the model takes f0 127.89 and 128.51 GHz for A and B alone (0.484 % apart), 0.630 V of
+swing, a start-up rate of 34.9 per ns, Q 9.68, Rtank 186 ohm, an amplitude stiffness of
+3.47 mS/V and 2.79 GHz/V of frequency against swing. Its locked phase is -0.0224 deg against
+-0.0209 deg from the transistors. The sequencer's testbench around the model finds no failure in
+Icarus or Verilator, and its reset test no unknown output (CI run, logic).
+
+## Wake-up
+
+![Wake-up at tt](wake.png)
+
+The wake-up at tt (wake testbench, CI run) starts from the lines' own thermal noise, seen on the
+log scale before core_en. Both elements grow from it within about 1 ns of core_en and hold
+their swing until READY. In that run PD falls 1.5 ns before a clock edge. The model testbench
+moves PD across the clock cycle, and its worst case, PD falling just after a rising edge, gives
+29.9 ns.
+
+| Event | Time after PD falls | Source |
+|---|---|---|
+| bias_en high | gate delay | logic |
+| bias settled within 1 % | 6.93 ns at most | bias testbench, extracted core and schematic bias |
+| core_en high | second gated rising edge, 11.5 ns in the wake testbench | wake testbench |
+| both swings within 1 dB | 1.24 ns at most after core_en | wake testbench |
+| READY high | third gated rising edge, 21.6 ns in the wake testbench, 29.9 ns worst with the model | wake and model testbenches |
+
+## Locked phase against detune
+
+![Locked phase against detune](phase.png)
+
+The locked phase of B against A at tt, from the transistors (extracted core) and from the
+real-number model, with the closed form 2 arctan(dw/w0 Q Z0^2 tan^2(pi/8) / Rtank^2) beside
+them (make model-detune, 2026-12-20, commit 147f37b, eight detunes; zero detune is left out
+because both phases there are the testbenches' floor). The model takes every parameter from
+block runs at the same corner in the same run: each element's free-running frequency, swing and
+start-up rate with the other element held off, the element's admittance slopes from conductance
+and capacitance steps at its collectors, Rtank and Q, and the join's admittance from an AC run
+of the network. It gives 0.97 to 1.20 times the transistors' phase over +-2 %, sign included,
+and 1.07 at the +0.5 % of the model_ratio row. Both lock with the element of higher
+free-running frequency lagging, against the closed form: joining B's scaled lossy lines to A's
+gives B more conductance, which the closed form leaves out (design notes, section Closed form:
+the cause of the sign, and three attempts).
+
+## Temperature and supply
+
+![f0 and swing against temperature](temperature.png)
+
+f0 and the swing of the smaller element at typical process over temperature at 1.4, 1.5 and
+1.6 V (make temperature, 2026-12-20, commit 147f37b, pair testbench at 0.5 % detune). From
+-20 C to 85 C the swing falls by about 0.09 V at every supply (0.644 to 0.557 V at 1.4 V) and
+f0 by about 0.85 GHz. At slow process the same fall puts the swing under 0.5 V at 1.4 V and
+85 C, which stays open (below).
+
+## Mismatch
+
+Over 100 fixed seeds of local mismatch at tt with 0.5 % detune (make mismatch, 2026-12-20, pair
+testbench then at 0.2 ps and 3 ns), the worst locked phase is 0.192 deg (seed 23), the smallest
+swing 0.525 V (seed 58) and the largest peak VCE 1.462 V, with no failed seed. Over 10 seeds at
+fast process, 1.6 V, -20 C (make vce-mismatch), peak VCE lies between 1.518 and 1.571 V. The CI
+run's own 10 seeds at tt give 0.0062 to 0.185 deg.
+
+## Layout
+
+![Layout of tiamesh_core](layout.png)
+
+tiamesh_core is 13,236 um2 (make layout), drawn with element A on the left, element B mirrored on
+the right, and the bias mirror with the interleaved tails on the axis. The tail buses of A and B
+cross at the axis as mirror images (29.209 and 29.218 fF extracted). It passes the kit's DRC
+and LVS in signoff/tiamesh_core.toml, which ends SIGNOFF PASS in the CI run. The lumped
+network, the base-bias generator and the sequencer are placed outside the drawn core.
+
+## Limits not met
+
+These rows of the specification and its own rows stay open, each with its best figure:
+
+| Row | Limit | Best figure | Reason |
+|---|---|---|---|
+| Locked phase over the closed form, +-1 %, tt | 0.7 to 1.3 | -0.92 (three recorded attempts, best -0.79 on the schematic) | the join of B's scaled lossy lines gives B more conductance, which moves the phase against the closed form (design notes, Closed form: the cause of the sign, and three attempts) |
+| Swing at slow process, 1.4 V, 85 C | at least 0.5 V | 0.423 V (pair), 0.430 V at READY (wake) | the tail current does not rise with temperature, and more of it puts peak VCE over 1.6 V at fast process, 1.6 V, -20 C (design notes, The drawn base node detuned the feedback) |
+| Swing at fast process with slow passives and HBTs, 1.6 V, 85 C | at least 0.5 V | 0.491 V (make crossings) | the same cause |
+| The schematic view | every row | f0 143.7 GHz, swing 0.280 V on the schematic | the schematic has no wire loads now that the core is drawn, and every row is judged on the extracted core |

@@ -74,7 +74,10 @@ testbench moved to 2.7 ns): f0 143.7 GHz at fast_hot, swing 0.280 V and swing at
 at slow_cold. Every row is judged on the extracted core, and the schematic view stays listed in
 signoff/pending.
 
-@RELEASE@
+`signoff run signoff/tiamesh.toml --release`, tried once on the build of that CI run, ends
+SIGNOFF FAIL: a release allows nothing open, and the three unmet rows fail it (closed_form,
+swing_hot and function_hot), while every other row and all three faults pass.
+`signoff run signoff/tiamesh_core.toml --release` ends SIGNOFF PASS.
 
 ![Wake-up](doc/wake.png)
 

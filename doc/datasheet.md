@@ -200,3 +200,7 @@ These rows of the specification and its own rows stay open, each with its best f
 | Swing at slow process, 1.4 V, 85 C | at least 0.5 V | 0.423 V (pair), 0.430 V at READY (wake) | the tail current does not rise with temperature, and more of it puts peak VCE over 1.6 V at fast process, 1.6 V, -20 C (design notes, The drawn base node detuned the feedback) |
 | Swing at fast process with slow passives and HBTs, 1.6 V, 85 C | at least 0.5 V | 0.491 V (make crossings) | the same cause |
 | The schematic view | every row | f0 143.7 GHz, swing 0.280 V on the schematic | the schematic has no wire loads now that the core is drawn, and every row is judged on the extracted core |
+
+`signoff run signoff/tiamesh.toml --release`, tried once on the build of the CI run, ends
+SIGNOFF FAIL because of the first two rows, and the drawn core's own configuration ends SIGNOFF
+PASS with --release.

@@ -120,7 +120,7 @@ alterparam rtap=1m
 alterparam detune=0
 reset
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) i(vsense_ca)
-tran 0.2p 3.6n 0 0.2p
+tran 0.2p 2.6n 0 0.2p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let vca = v(ca_p)
@@ -135,7 +135,7 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=0.01
   reset
   save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-  tran 0.2p 3.6n 0 0.2p
+  tran 0.2p 2.6n 0 0.2p
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_plus.dat vda vdb
@@ -143,7 +143,7 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=-0.01
   reset
   save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-  tran 0.2p 3.6n 0 0.2p
+  tran 0.2p 2.6n 0 0.2p
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_minus.dat vda vdb
@@ -151,7 +151,7 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   alterparam detune=0.01
   reset
   save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
-  tran 0.1p 3.6n 0 0.1p
+  tran 0.1p 2.6n 0 0.1p
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_half.dat vda vdb

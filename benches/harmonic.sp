@@ -35,7 +35,7 @@ set wr_vecnames
 set numdgt=12
 
 save v(ca_p) v(ca_n) v(port)
-tran 0.2p 3n 0 0.2p
+tran 0.2p 2.6n 0 0.2p
 let vda = v(ca_p)-v(ca_n)
 let vport = v(port)
 wrdata harmonic.dat vda vport

@@ -516,3 +516,14 @@ steps 3 ns, 80 s), and the crossed-taps fault reran all of it at every corner. T
 - The coupling testbench's free-running runs end at 1.8 ns with a 0.6 ns window in place of
   3 ns and 1.5 ns. The offset ratio from the same waveforms cut that way is unchanged to four
   digits at every corner (0.9698, 0.9667 and 0.9742).
+
+With these, the CI runs on clean clones took 1,125 s and 97.7 CPU-minutes, and then 1,163 s and
+100.0 CPU-minutes for the same testbenches, which left no margin. Two more changes, each checked
+on the waveforms of the last of those runs cut short:
+
+- The coupling testbench's locked runs end at 2.6 ns in place of 3.6 ns, with the window from
+  1.2 ns as before (1.4 ns in place of 2.4 ns). At tt the closed-form ratio moves from -0.9214 to
+  -0.9190, the floor from 4.6e-6 to 5.3e-6 deg, the half-step change from 8.3e-5 to 7.7e-5 deg and
+  Rtank by 0.1 ohm; at slow_cold and fast_hot Rtank moves by less than 0.1 ohm.
+- The harmonic testbench ends at 2.6 ns in place of 3 ns, with the same 1.2 ns window. The
+  second-harmonic power moves by 0.07 to 0.14 dB.

@@ -430,6 +430,8 @@ Cases found while building
        over 100. The crossed-taps fault reran the whole model testbench at every corner.
      - serious
      - The model testbench runs the join first and stops where the join leaves no in-phase
-       mode, the pair testbench ends at 2.7 ns and the coupling testbench's free-running runs
-       at 1.8 ns, each compared with the longer run (design notes, CI time).
+       mode, the pair testbench ends at 2.7 ns, the coupling testbench's free-running runs at
+       1.8 ns and its locked runs and the harmonic testbench at 2.6 ns, each compared with the
+       longer run (design notes, CI time with the model, logic and flow). CI: 91.8
+       CPU-minutes.
      - the CI run's own time (README)

@@ -44,11 +44,11 @@ within a gate delay.
 Every figure, with its corners, its source (the real-number model, the schematic or the
 capacitance-extracted layout) and the run that made it, is in the [datasheet](doc/datasheet.md),
 with the wake-up, the locked phase against detune, f0 and swing against temperature, and the
-layout. In short, from `.ci/run` on a clean clone of commit 147f37b (2026-12-20):
+layout. In short, from `.ci/run` on a clean clone of commit 6496879 (2026-12-20):
 
 - `signoff run signoff/tiamesh.toml` ends SIGNOFF OPEN. 32 of its 35 rows are met on the
   extracted core. The three that are not stand in signoff/pending with their figures: the
-  locked phase over the closed form (-0.92 against 0.7 to 1.3) and the swing at slow process,
+  locked phase over the closed form (-0.919 against 0.7 to 1.3) and the swing at slow process,
   1.4 V, 85 C (0.423 V in the pair, 0.430 V at READY, against 0.5 V). Its three planted faults
   are caught: a decoupling capacitor a hundred times too large (bias_settle), element B's taps
   crossed (model_ready) and a one-stage PD release synchroniser (sequencer_icarus).
@@ -66,7 +66,7 @@ layout. In short, from `.ci/run` on a clean clone of commit 147f37b (2026-12-20)
 - The sequencer passes its self-checking testbench in Icarus and Verilator with no failure and
   its reset test with no unknown output, and routes through the stock OpenROAD flow with no
   violation, 7.328 ns of setup slack and 0.137 ns of hold slack.
-- The CI run took 18.8 minutes on 8 cores and 97.7 CPU-minutes.
+- The CI run took 17.8 minutes on 8 cores and 91.8 CPU-minutes.
 
 The schematic, which has no wire loads now that the core is drawn, misses rows that the extracted
 core meets (`signoff sim signoff/tiamesh.toml BENCH --schematic`, 2026-12-20, before the pair
@@ -74,7 +74,8 @@ testbench moved to 2.7 ns): f0 143.7 GHz at fast_hot, swing 0.280 V and swing at
 at slow_cold. Every row is judged on the extracted core, and the schematic view stays listed in
 signoff/pending.
 
-`signoff run signoff/tiamesh.toml --release`, tried once on the build of that CI run, ends
+`signoff run signoff/tiamesh.toml --release`, tried once on the build of the CI run of commit
+147f37b, which judged the same figures except the coupling and harmonic testbenches, ends
 SIGNOFF FAIL: a release allows nothing open, and the three unmet rows fail it (closed_form,
 swing_hot and function_hot), while every other row and all three faults pass.
 `signoff run signoff/tiamesh_core.toml --release` ends SIGNOFF PASS.

@@ -76,11 +76,11 @@ oscillation stops within a few tenths of a nanosecond.
 
 ## Electrical characteristics
 
-The runs named below are: the CI run, `.ci/run` on a clean clone of commit 147f37b ("Note the
-model, the flow and CI time in the design notes and review", 2026-12-20), whose testbenches are
-those of signoff/tiamesh.toml; make temperature and make model-detune, recorded the same day at
-that commit; and make mismatch and make vce-mismatch, recorded earlier that day on the same
-drawn core. Min and max are over tt, slow_cold and fast_hot, and typical is tt, unless the
+The runs named below are: the CI run, `.ci/run` on a clean clone of commit 6496879 ("End the
+coupling testbench's locked runs and the harmonic testbench at 2.6 ns", 2026-12-20), whose
+testbenches are those of signoff/tiamesh.toml; make temperature and make model-detune, recorded
+the same day at commit 147f37b, whose pair and model testbenches give the same figures; and make
+mismatch and make vce-mismatch, recorded earlier that day on the same drawn core. Min and max are over tt, slow_cold and fast_hot, and typical is tt, unless the
 conditions say otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
@@ -93,17 +93,17 @@ conditions say otherwise.
 | Locked phase | +1 % and -1 % detune | 0.0424 | | 0.0484 | deg | extracted | CI run, pair |
 | Locked phase | 0.5 % detune, 10 mismatch seeds at tt | 0.0062 | | 0.185 | deg | extracted | CI run, pair |
 | Locked phase | 0.5 % detune, 100 mismatch seeds at tt | | | 0.192 | deg | extracted | make mismatch |
-| Locked phase over the closed form | +-1 % differenced, tt | | -0.92 | | | extracted | CI run, coupling (under the 0.7 to 1.3 row) |
+| Locked phase over the closed form | +-1 % differenced, tt | | -0.919 | | | extracted | CI run, coupling (under the 0.7 to 1.3 row) |
 | Realised offset over set detune | each element alone, taps open | 0.967 | 0.970 | 0.974 | | extracted | CI run, coupling |
-| Rtank at one collector, V1^2/2P1 | locked, zero detune | 176 | 186 | 195 | ohm | extracted | CI run, coupling |
+| Rtank at one collector, V1^2/2P1 | locked, zero detune | 176 | 185 | 195 | ohm | extracted | CI run, coupling |
 | Loaded Q | | 8.3 | 9.1 | 10.2 | | extracted | CI run, coupling |
-| (Z0/Rtank)^2, Z0 = 30 ohm | | 0.0237 | 0.0261 | 0.0291 | | extracted | CI run, coupling |
+| (Z0/Rtank)^2, Z0 = 30 ohm | | 0.0237 | 0.0262 | 0.0291 | | extracted | CI run, coupling |
 | Phase after an out-of-phase kick | released near 184 deg | 0.0234 | 0.0249 | 0.0262 | deg | extracted | CI run, kick |
 | Start-up, core_en to swing within 1 dB | | 0.58 | 0.74 | 0.87 | ns | extracted | CI run, pair |
 | Peak VCE of a core HBT | 1.6 V, -20 C and 85 C | 1.455 | | 1.540 | V | extracted | CI run, pair |
 | Peak VCE of a core HBT | 1.6 V, -20 C, 10 mismatch seeds at fast process | 1.518 | | 1.571 | V | extracted | make vce-mismatch |
 | Tail VCE, mean over the locked window | slow_cold | 0.291 | | | V | extracted | CI run, pair (instantaneous minimum 0.268 V) |
-| Second-harmonic power at the common node | into 50 ohm | -25.1 | -22.6 | -20.9 | dBm | extracted | CI run, harmonic |
+| Second-harmonic power at the common node | into 50 ohm | -25.2 | -22.8 | -21.0 | dBm | extracted | CI run, harmonic |
 | Swing at READY, smaller element | wake-up from PD | 0.553 | 0.654 | 0.752 | V | extracted | CI run, wake |
 | Phase at READY | 0.5 % detune | 0.0185 | 0.0201 | 0.0205 | deg | extracted | CI run, wake |
 | Start-up inside the wake-up, from core_en | | 0.58 | 0.73 | 1.24 | ns | extracted | CI run, wake |
@@ -196,11 +196,11 @@ These rows of the specification and its own rows stay open, each with its best f
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| Locked phase over the closed form, +-1 %, tt | 0.7 to 1.3 | -0.92 (three recorded attempts, best -0.79 on the schematic) | the join of B's scaled lossy lines gives B more conductance, which moves the phase against the closed form (design notes, Closed form: the cause of the sign, and three attempts) |
+| Locked phase over the closed form, +-1 %, tt | 0.7 to 1.3 | -0.919 (three recorded attempts, best -0.79 on the schematic) | the join of B's scaled lossy lines gives B more conductance, which moves the phase against the closed form (design notes, Closed form: the cause of the sign, and three attempts) |
 | Swing at slow process, 1.4 V, 85 C | at least 0.5 V | 0.423 V (pair), 0.430 V at READY (wake) | the tail current does not rise with temperature, and more of it puts peak VCE over 1.6 V at fast process, 1.6 V, -20 C (design notes, The drawn base node detuned the feedback) |
 | Swing at fast process with slow passives and HBTs, 1.6 V, 85 C | at least 0.5 V | 0.491 V (make crossings) | the same cause |
 | The schematic view | every row | f0 143.7 GHz, swing 0.280 V on the schematic | the schematic has no wire loads now that the core is drawn, and every row is judged on the extracted core |
 
-`signoff run signoff/tiamesh.toml --release`, tried once on the build of the CI run, ends
-SIGNOFF FAIL because of the first two rows, and the drawn core's own configuration ends SIGNOFF
-PASS with --release.
+`signoff run signoff/tiamesh.toml --release`, tried once on the build of the CI run of commit
+147f37b, ends SIGNOFF FAIL because of the first two rows above, and the drawn core's own
+configuration ends SIGNOFF PASS with --release.

@@ -527,3 +527,6 @@ on the waveforms of the last of those runs cut short:
   Rtank by 0.1 ohm; at slow_cold and fast_hot Rtank moves by less than 0.1 ohm.
 - The harmonic testbench ends at 2.6 ns in place of 3 ns, with the same 1.2 ns window. The
   second-harmonic power moves by 0.07 to 0.14 dB.
+
+The CI run on a clean clone of commit 6496879 then took 1,067 s and 91.8 CPU-minutes, with every
+figure of the pair, model, wake, kick, bias, loop, pd, logic and flow testbenches as before.

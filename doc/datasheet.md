@@ -79,9 +79,10 @@ oscillation stops within a few tenths of a nanosecond.
 The runs named below are: the CI run, `.ci/run` on a clean clone of commit 6496879 ("End the
 coupling testbench's locked runs and the harmonic testbench at 2.6 ns", 2026-12-20), whose
 testbenches are those of signoff/tiamesh.toml; make temperature and make model-detune, recorded
-the same day at commit 147f37b, whose pair and model testbenches give the same figures; and make
-mismatch and make vce-mismatch, recorded earlier that day on the same drawn core. Min and max are over tt, slow_cold and fast_hot, and typical is tt, unless the
-conditions say otherwise.
+the same day at commit 147f37b, whose pair and model testbenches give the same figures; and
+make mismatch and make vce-mismatch, recorded earlier that day on the same drawn core with the
+pair testbench at 0.2 ps and 3 ns. Min and max are over tt, slow_cold and fast_hot, and typical
+is tt, unless the conditions say otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|

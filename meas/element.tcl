@@ -77,6 +77,25 @@ proc FreeRunning {folder name} {
     return [Tone $waves $t0 $t1]
 }
 
+# Differential admittance Y(A, w) of the element seen by the injection, linearised about f0:
+# [dG/dA dG/dw; dB/dA dB/dw] [dA; dw] = [g; b]. The step levels and changes come with it.
+proc Admittance {steps f0} {
+    set pi [expr {acos(-1)}]
+    set conductance [Level $steps conductance_up conductance_down conductance]
+    set susceptance [expr {2.0 * $pi * $f0 * [Level $steps capacitance_up capacitance_down capacitance]}]
+    set swingG [Change $steps conductance_up conductance_down swing]
+    set omegaG [expr {2.0 * $pi * [Change $steps conductance_up conductance_down freq]}]
+    set swingC [Change $steps capacitance_up capacitance_down swing]
+    set omegaC [expr {2.0 * $pi * [Change $steps capacitance_up capacitance_down freq]}]
+    set det [expr {$swingG * $omegaC - $swingC * $omegaG}]
+    if {$det == 0.0} {
+        error "injection steps moved neither swing nor frequency"
+    }
+    return [dict create conductance $conductance swingG $swingG omegaG $omegaG \
+        gA [expr {$conductance * $omegaC / $det}] gW [expr {-$conductance * $swingC / $det}] \
+        bA [expr {-$susceptance * $omegaG / $det}] bW [expr {$susceptance * $swingG / $det}]]
+}
+
 # COMPLEX HELPERS
 # A complex number is a list {real imaginary}.
 
@@ -206,25 +225,8 @@ proc main {argv} {
     set nominal [dict get $steps nominal_late]
     set f0 [dict get $nominal freq]
     set swing [dict get $nominal swing]
-    set omega [expr {2.0 * $pi * $f0}]
-    set conductance [Level $steps conductance_up conductance_down conductance]
-    set susceptance [expr {$omega * [Level $steps capacitance_up capacitance_down capacitance]}]
-    set swingG [Change $steps conductance_up conductance_down swing]
-    set omegaG [expr {2.0 * $pi * [Change $steps conductance_up conductance_down freq]}]
-    set swingC [Change $steps capacitance_up capacitance_down swing]
-    set omegaC [expr {2.0 * $pi * [Change $steps capacitance_up capacitance_down freq]}]
-
-    # ELEMENT ADMITTANCE
-    # Differential admittance Y(A, w) of the element seen by the injection, linearised:
-    # [dG/dA dG/dw; dB/dA dB/dw] [dA; dw] = [g; b].
-    set det [expr {$swingG * $omegaC - $swingC * $omegaG}]
-    if {$det == 0.0} {
-        error "injection steps moved neither swing nor frequency"
-    }
-    set gA [expr {$conductance * $omegaC / $det}]
-    set gW [expr {-$conductance * $swingC / $det}]
-    set bA [expr {-$susceptance * $omegaG / $det}]
-    set bW [expr {$susceptance * $swingG / $det}]
+    set admittance [Admittance $steps $f0]
+    dict with admittance {}
 
     # FREE-RUNNING DETUNE
     set plus [FreeRunning $folder element_plus.dat]

@@ -188,26 +188,12 @@ proc model::ElementB {folder} {
     set freq [dict get $nominal freq]
     set swing [dict get $nominal swing]
 
-    set omega [expr {2.0 * acos(-1) * $freq}]
-    set conductance [Level $steps conductance_up conductance_down conductance]
-    set susceptance [expr {$omega * [Level $steps capacitance_up capacitance_down capacitance]}]
-    set swingG [Change $steps conductance_up conductance_down swing]
-    set omegaG [expr {2.0 * acos(-1) * [Change $steps conductance_up conductance_down freq]}]
-    set swingC [Change $steps capacitance_up capacitance_down swing]
-    set omegaC [expr {2.0 * acos(-1) * [Change $steps capacitance_up capacitance_down freq]}]
-    set det [expr {$swingG * $omegaC - $swingC * $omegaG}]
-    if {$det == 0.0} {
-        error "injection steps moved neither swing nor frequency"
-    }
-    set before [lindex $schedule 1]
+    set admittance [Admittance $steps $freq]
+    set last [oscmeas::Before $time [lindex $schedule 1]]
     return [dict create freq $freq swing $swing \
-        startup [expr {1e-9 * [oscmeas::startup [lrange $time 0 [oscmeas::Before $time $before]] \
-            [lrange $vd 0 [oscmeas::Before $time $before]] $enable $swing]}] \
+        startup [expr {1e-9 * [oscmeas::startup [lrange $time 0 $last] [lrange $vd 0 $last] $enable $swing]}] \
         growth [Growth [Envelope $time $vd $freq $enable] $swing] \
-        gA [expr {$conductance * $omegaC / $det}] \
-        gW [expr {-$conductance * $swingC / $det}] \
-        bA [expr {-$susceptance * $omegaG / $det}] \
-        bW [expr {$susceptance * $swingG / $det}]]
+        {*}[dict filter $admittance key gA gW bA bW]]
 }
 
 # MODEL RUN

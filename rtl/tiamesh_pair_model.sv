@@ -158,8 +158,7 @@ module tiamesh_pair_model #(
   // FOURTH-ORDER RUNGE-KUTTA
   // Once the tails are off and the envelope is far under the noise floor, the state is
   // cleared and the integration waits for core_en.
-  initial begin
-    real ar, ai, br, bi;
+  task automatic clear();
     e_re = 0.0;
     e_im = 0.0;
     r_re = 0.0;
@@ -167,6 +166,11 @@ module tiamesh_pair_model #(
     swing_a_v = 0.0;
     swing_b_v = 0.0;
     phase_deg = 0.0;
+  endtask
+
+  initial begin
+    real ar, ai, br, bi;
+    clear();
     forever begin
       #(STEP_NS);
       running = core_en === 1'b1;
@@ -186,13 +190,7 @@ module tiamesh_pair_model #(
         r_re = r_re + STEP_S / 6.0 * (kr_re[0] + 2.0 * kr_re[1] + 2.0 * kr_re[2] + kr_re[3]);
         r_im = r_im + STEP_S / 6.0 * (kr_im[0] + 2.0 * kr_im[1] + 2.0 * kr_im[2] + kr_im[3]);
       end else begin
-        e_re = 0.0;
-        e_im = 0.0;
-        r_re = 0.0;
-        r_im = 0.0;
-        swing_a_v = 0.0;
-        swing_b_v = 0.0;
-        phase_deg = 0.0;
+        clear();
         @(posedge core_en);
       end
       product(e_re, e_im, 1.0 + r_re, r_im, ar, ai);

@@ -8,8 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 LEAVES := tiamesh_osc tiamesh_mirror tiamesh_vbias
 
-.PHONY: all cells wake test tcl-test signoff plots clean mismatch vce-mismatch crossings model-detune \
-  temperature
+.PHONY: all cells wake test tcl-test signoff plots clean mismatch vce-mismatch swing-mismatch crossings \
+  model-detune temperature
 
 all: cells seq-syn seq-cosim layout
 
@@ -75,18 +75,24 @@ vce-mismatch: all
 	signoff sim signoff/tiamesh.toml pair --corner fast_hot --at temp=-20 --at vdd=1.6 --at detune=0.005 \
 	  --samples 10 --out build/vce_mismatch
 
-CROSSINGS := slow_cold:85:1.4 fast_hot:-20:1.6 fast_hot:85:1.4 slow_passives_fast:-20:1.4 fast_passives_slow:85:1.6
+swing-mismatch: all
+	signoff sim signoff/tiamesh.toml pair --corner slow_cold --at temp=-20 --at vdd=1.4 --at detune=0.005 \
+	  --samples 10 --out build/swing_mismatch
 
-# Every crossing runs, and the target fails at the end if any run missed a row or failed.
+CROSSING_CORNERS := slow_cold slow_passives_fast typical_passives_slow typical_passives_fast fast_hot \
+  fast_passives_slow
+
+# Each corner runs at both supplies and both temperature ends, 24 points in all. Every point
+# runs, and the target fails at the end if any run missed a row or failed.
 crossings: all
 	@missed=""; \
-	for crossing in $(CROSSINGS); do \
-	  set -- $$(echo $$crossing | tr : ' '); \
-	  signoff sim tests/cases/crossings.toml bias loop pd --corner $$1 --at temp=$$2 --at vdd=$$3 \
-	    --samples 0 --out build/crossings/$$1_$$2_$$3_bias || missed="$$missed $$crossing:bias"; \
-	  signoff sim tests/cases/crossings.toml pair --corner $$1 --at temp=$$2 --at vdd=$$3 \
-	    --at detune=0.005 --samples 0 --out build/crossings/$$1_$$2_$$3_pair || missed="$$missed $$crossing:pair"; \
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim tests/cases/crossings.toml bias loop pd --corner $$corner --at temp=-20,85 \
+	    --at vdd=1.4,1.6 --samples 0 -j 4 --out build/crossings/$${corner}_bias || missed="$$missed $$corner:bias"; \
+	  signoff sim tests/cases/crossings.toml pair --corner $$corner --at temp=-20,85 --at vdd=1.4,1.6 \
+	    --at detune=0.005 --samples 0 -j 4 --out build/crossings/$${corner}_pair || missed="$$missed $$corner:pair"; \
 	done; \
+	tclsh meas/crossings.tcl build/crossings; \
 	if [ -n "$$missed" ]; then echo "crossings with a missed row or a failed run:$$missed"; exit 1; fi
 
 # The model and the transistors against detune at typical, with the closed form beside them.

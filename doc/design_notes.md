@@ -530,3 +530,94 @@ on the waveforms of the last of those runs cut short:
 
 The CI run on a clean clone of commit 6496879 then took 1,067 s and 91.8 CPU-minutes, with every
 figure of the pair, model, wake, kick, bias, loop, pd, logic and flow testbenches as before.
+
+## What limits the swing at slow process, 85 C
+
+We ran the pair testbench on the extracted core at the four ends of the range (`signoff sim
+signoff/tiamesh.toml pair --corner C --at temp=T --at vdd=V --at detune=0.005 --samples 0`,
+2026-12-20) and then the same decks by hand with one change each. An ideal current added into
+the mirror's reference node scales the tails alone and leaves VB where it is; scaling IREF moves
+both. The nominal current into QR is about 235 uA, so each tail carries about 1.9 mA.
+
+| Point (extracted core) | Into the reference node | Swing (V) | Peak VCE (V) | Tail VCE, mean and least (V) |
+|---|---|---|---|---|
+| ss, 1.4 V, 85 C, wcs | as drawn | 0.423 | 1.252 | 0.270, 0.247 |
+| ss, 1.4 V, 85 C, wcs | +60 uA (+26 %) | 0.547 | 1.299 | 0.253, 0.226 |
+| ss, 1.4 V, 85 C, wcs | +90 uA (+38 %) | 0.606 | 1.320 | 0.244, 0.216 |
+| tt, 1.5 V, 27 C | -60 uA | 0.491 | 1.371 | 0.340, 0.320 |
+| tt, 1.5 V, 27 C | as drawn | 0.633 | 1.425 | 0.341, 0.315 |
+| tt, 1.5 V, 27 C | +60 uA | 0.772 | 1.467 | 0.342, 0.310 |
+| ff, 1.6 V, -20 C, bcs | as drawn | 0.823 | 1.540 | 0.421, 0.388 |
+| ff, 1.6 V, -20 C, bcs | -50 uA | 0.686 | 1.505 | 0.405, 0.378 |
+| ff, 1.6 V, -20 C, bcs | -80 uA | 0.603 | 1.481 | 0.396, 0.373 |
+| ff, 1.6 V, 85 C, bcs | as drawn | 0.735 | 1.533 | 0.380, 0.351 |
+| ff, 1.6 V, 85 C, bcs | +78 uA (+33 %) | 0.933 | 1.594 | 0.390, 0.353 |
+| ff, 1.6 V, 85 C, wcs | +55 uA | 0.603 | 1.480 | 0.318, 0.297 |
+
+IREF at 120, 135 and 150 uA gave 0.511, 0.573 and 0.631 V at ss, 1.4 V, 85 C, with the start-up
+falling only from 1.12 to 1.02 ns. The swing follows the tail current in proportion at every
+corner, so the element is limited by its current and not by its small-signal gain, and more
+current lifts it. What differs between the corners is the swing for a given current, about
+0.23 V/mA at ss, 85 C and 0.43 V/mA at ff, -20 C. The HBT corner and the temperature set it:
+the wcs card has 17 % more Cje, 11 % more transit time and 44 % less beta than the typical one,
+and beta falls by half from -20 C to 85 C (npn13G2, 300 uA, 0.8 V: 657 and 304 at wcs, 2163 and
+1009 at bcs, one-device DC runs). We did not separate current from current density, because
+every run above moves both.
+
+A swing of 0.6 V needs about +38 % of tail current at ss, 1.4 V, 85 C and about -34 % at ff,
+1.6 V, -20 C. At 85 C alone the window for the rows is narrow: ss with wcs needs at least 1.18
+times today's current for 0.5 V, and ff with bcs reaches 1.6 V of peak VCE at about 1.36 times.
+A tail current that rises with temperature from an rppd-set PTAT term moves by the rppd's
++-10 % (234 to 286 ohm a square) and leaves the fast, hot end at 1.60 V, so it fails the 24
+crossings. The shared amplitude control below is the way we kept, and it is not built yet.
+
+## Amplitude control: three plans and their reviews
+
+Each plan was reviewed by reading before any design work (design review, Review of the
+amplitude control). Every figure below is from hand copies of the extracted pair decks of the
+runs above, with the sensor added as kit devices and ideal bias currents.
+
+The mean emitter node rises with the swing by only 0.03 V/V at ss, 85 C and 0.2 V/V at ff,
+-20 C (corrected for the Vbe change with current), so the emitters' rectified rise cannot carry
+the loop at the end that needs it. Their 2f0 ripple is proportional to the swing at every corner
+(0.019 V rms per volt of swing), but at 250 GHz and about 12 mV rms no detector can read it. We
+then put each sensor at the four collectors:
+
+| Sensor at each collector | tt swing, f0 | ss, 1.4 V, 85 C swing, f0 | ff, 1.6 V, -20 C swing |
+|---|---|---|---|
+| none | 0.633 V, 128.1 GHz | 0.423 V, 125.4 GHz | 0.823 V |
+| peak-detector follower, 40 fF hold, 20 uA | 0.545, 124.0 | 0.340, 120.8 | 0.744 |
+| 2 fF cmim in series into a peak detector | 0.623, 126.8 | 0.421, 124.0 | 0.811 |
+| two followers sharing one emitter, 400 uA | 0.536, 123.7 | 0.320, 120.2 | 0.740 |
+| follower with its own 300 uA sink and 3 fF | 0.619, 124.4 | 0.417, 121.2 | 0.818 |
+
+A follower that conducts only near the peaks leaves its Cbe on the collector and costs up to a
+quarter of the swing at ss, 85 C. The series cmim and the class-A follower load the tank lightly,
+but their outputs do not carry the swing well enough to regulate it:
+
+- The series cmim gives the detector about 0.27 to 0.32 of the collector voltage, with the
+  HBT's input capacitance setting the ratio. Its rise at 0.62 V of swing is 42, 51 and 63 mV at
+  ss 85 C, tt and ff -20 C, so any fixed target spreads the regulated swing by about 1.5 times,
+  and the offsets (3.6 mV sigma) add 0.08 to 0.1 V of swing.
+- The class-A follower slews on the falling edge unless its emitter load is tiny. With a 300 uA
+  NMOS sink (about 9 fF of drain) its output carried 0.16 V peak to peak for 0.6 V at the
+  collector, and 0.36 to 0.48 V with an rppd sink of 2.1 to 1.1 kohm. Its gain then follows the
+  HBT's speed, the corner dependence that the loop is there to remove.
+
+The reviews also found, among others, a target of the wrong sign in the first plan, a start at
+full current that would put peak VCE at ff, 1.6 V, -20 C near 1.61 V, a loop gain that follows
+the trim tenfold with a weak-inversion sink on the reference node, and a preset that starts the
+tails 12 to 19 % high. The fixes that hold are kept for the next plan: a start at today's current
+with the transconductor off until a delayed core_en, a bounded current-steering pair into the
+reference node, replica followers at the detectors' current density, a maximum current capped by
+the tail VCE at slow_cold (about 1.29 times today), and a target taken from measured transfer
+curves rather than from hand figures. A sensor that reads the swing at 125 GHz to about 5 % over
+the corners without loading the collectors is still missing, so swing_hot, function_hot and the
+crossings that miss stay open.
+
+A beta-tracking tail (the helper's follower current mirrored back into the reference node, so
+that the tails rise as beta falls) matches the needed currents at the four ends on paper, since
+the wcs card and the hot end both lower beta, but it rests on the model's tie between beta and
+speed. Its first hand run on the extracted core did not settle within 2.7 ns at tt and 85 C and
+did not start at ss, 85 C, because the mirrored follower current also carries the base line's
+charging current back into the reference node. It was not taken further.

@@ -435,3 +435,110 @@ Cases found while building
        longer run (design notes, CI time with the model, logic and flow). CI: 91.8
        CPU-minutes.
      - the CI run's own time (README)
+
+Review of the amplitude control
+-------------------------------
+
+The tail current that D1 asks for is an architecture change, so each plan for it was read by a
+reviewer who had no part in it, before any design work. Three plans were read in turn, and each
+one took the fixes of the review before it. None of them is built: the sensor that the third
+plan needs is still missing (design notes, Amplitude control: three plans and their reviews),
+so these findings are covered by no testbench yet and swing_hot, function_hot and the swing
+crossings stay in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - The first plan's target sat 0.3 V below the detectors at every swing, so the extra
+       current never turned on and the tails would sit at 0.6 times today's (0.24 V of swing
+       at ss, 1.4 V, 85 C).
+     - serious
+     - The target is fed from above by a PMOS copy, so it sits above the detectors at zero
+       swing (second plan).
+     - none, not built
+   * - A2
+     - Starting at full current (1.45 times) puts peak VCE at ff, 1.6 V, -20 C near 1.61 V,
+       set in a 70 ps overshoot that no loop can catch.
+     - serious
+     - The tails start at today's current and the loop trims after a delayed core_en (second
+       and third plans).
+     - none, not built
+   * - A3
+     - Peak-detector followers load each collector with about 6.6 fF; the swing at ss, 85 C
+       fell from 0.423 to 0.340 V in a hand run.
+     - serious
+     - Sensors with less load were tried (design notes); none reads the swing well enough.
+     - none, not built
+   * - A4
+     - The bias testbench has no swing, so it judges the bias at a current the loop never
+       sets; VB drops about 16 mV at 1.45 times the base current.
+     - minor
+     - The tail current's settling after core_en is printed by the bias testbench (D6); the
+       VB drop waits for the control.
+     - ``bias`` core_settle_ns
+   * - B1
+     - With a 2 fF series cmim the detector's rise at 0.62 V of swing is 42 to 63 mV over the
+       corners, so a fixed target spreads the regulated swing by 1.5 times (0.42 V at ff,
+       -20 C, bcs), and the offsets add 0.08 to 0.1 V.
+     - serious
+     - Not fixed: the third plan's class-A buffers slew (C1).
+     - none, not built
+   * - B2
+     - The replica follower ran at twice the detectors' current density, an 18 mV error that
+       runs away as the target current nears the bleed.
+     - serious
+     - Two replica followers at the detectors' current (third plan).
+     - none, not built
+   * - B3
+     - A weak-inversion sink on the reference node makes the loop gain follow the trim tenfold:
+       12 to 23 deg of margin at ff, -20 C, and nothing bounds the sink.
+     - serious
+     - A current-steering pair on a bounded tail (third plan).
+     - none, not built
+   * - B4
+     - The preset fights the transconductor, so the tails start 12 to 19 % high and step at
+       the release.
+     - serious
+     - The transconductor is off during the preset and released with it (third plan).
+     - none, not built
+   * - B5
+     - A target high enough for the slow corners drives slow_cold up 38 to 45 % in current, and
+       its tail VCE to 0.26 V against the 0.27 V budget.
+     - minor
+     - The maximum current is capped near 1.29 times today's (C4).
+     - none, not built
+   * - C1
+     - A class-A follower with a 300 uA sink slews on the falling edge (about 23 mV/ps against
+       0.23 V/ps at the collector), so an AC-coupled detector behind it sees half the assumed
+       amplitude, and the loop sits at its maximum current: peak VCE 1.60 to 1.61 V at ff,
+       1.6 V, both temperatures.
+     - serious
+     - Not fixed. A hand run with an rppd sink lifted the buffer's output from 0.16 to 0.36 to
+       0.48 V peak to peak for 0.6 V at the collector, but its gain then follows the HBT's
+       speed.
+     - none, not built
+   * - C2
+     - The preset node charges from 10 uA through about 0.33 pF and is still near 0.25 V at
+       core_en, so the tails start 1.31 to 1.41 times high.
+     - serious
+     - Feed the preset node with at least 40 uA or a follower, and settle it inside bias_settle.
+     - none, not built
+   * - C3
+     - The third plan's target figures disagree with its own detector model (0.53 V at tt,
+       0.47 V at ff, -20 C, bcs).
+     - minor
+     - The target is to be set from measured transfer curves.
+     - none, not built
+   * - C4
+     - A maximum of 1.35 to 1.45 times puts slow_cold's tail VCE at 0.26 V when the loop is at
+       full steer.
+     - minor
+     - Maximum 1.29 times, steering tail 138 uA.
+     - none, not built

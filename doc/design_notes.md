@@ -621,3 +621,13 @@ the wcs card and the hot end both lower beta, but it rests on the model's tie be
 speed. Its first hand run on the extracted core did not settle within 2.7 ns at tt and 85 C and
 did not start at ss, 85 C, because the mirrored follower current also carries the base line's
 charging current back into the reference node. It was not taken further.
+
+A third shape was tried last, in the same hand copies: a fixed tail current 1.3 times today's
+with a limiter that acts on the tails' switch gates (core_gate) directly. Four followers from the
+collectors feed a diode-connected NMOS that a second NMOS mirrors onto core_gate, both on a
+source level held at VCC less a fixed 0.95 to 1.05 V. It acts on both elements together and
+within tens of picoseconds, because core_gate carries only the 16 switch gates behind RG. At
+ff, 1.6 V, -20 C it held the swing at 0.723 V with 1.445 V of peak VCE (1.05 V offset), but with
+the offset fixed to VCC it also acted at ss, 1.4 V, 85 C (0.402 V), where the followers' Vbe is
+about 0.1 V lower. The limiter's threshold needs a replica of its follower and NMOS on the
+collectors' DC level, and that is where the next plan starts.

@@ -1,8 +1,8 @@
 tiamesh coupling testbench
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
-.param detune=0.01 noise_sigma=0 rtap=1m k_detune=0.88 core_init=0 search_ac=0
-.param quiet_a=1a quiet_b=1a
+.param detune=0.01 noise_sigma=0 rtap=1m tank_c_a=50f tank_c_b=50f core_init=0 search_ac=0
+.param quiet_a=1a quiet_b=1a line_scale_b=1 tap_z0=30
 .csparam supply={vdd}
 
 * SUPPLY AND REFERENCE
@@ -21,7 +21,7 @@ xdut vcc 0 iref bias_en bias_en_n core_en vb pgate ca_p_core ca_n fa_p fa_n cb_p
 + tiamesh_core
 Vsense_ca ca_p ca_p_core 0
 xperiphery vcc 0 pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
-+ detune={detune} rtap={rtap} k_detune={k_detune}
++ detune={detune} rtap={rtap} tank_c_a={tank_c_a} tank_c_b={tank_c_b} line_scale_b={line_scale_b}
 .include $ROOT/benches/detune.spice
 
 * ONE ELEMENT ALONE

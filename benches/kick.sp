@@ -1,7 +1,7 @@
 tiamesh out-of-phase kick testbench
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
-.param detune=0.005 noise_sigma=0 rtap=1m k_detune=0.88 core_init=0 search_ac=0
+.param detune=0.005 noise_sigma=0 rtap=1m tank_c_a=50f tank_c_b=50f core_init=0 search_ac=0
 .param drive_freq=125e9 drive_amp=48m hold=0.7n tank_r=50 tank_q=5
 
 * SUPPLY AND REFERENCE
@@ -16,7 +16,7 @@ xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
 
 * DEVICE UNDER TEST
 xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
-+ detune={detune} rtap={rtap} k_detune={k_detune}
++ detune={detune} rtap={rtap} tank_c_a={tank_c_a} tank_c_b={tank_c_b}
 .include $ROOT/benches/detune.spice
 
 * ANTIPHASE HOLD

@@ -1,7 +1,7 @@
 tiamesh model block runs
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
-.param detune=0.005 noise_sigma=0 rtap=1g k_detune=0.88 core_init=0 search_ac=0
+.param detune=0.005 noise_sigma=0 rtap=1g tank_c_a=50f tank_c_b=50f core_init=0 search_ac=0
 .param quiet_a=1a quiet_b=1a gstep=0 cstep=0 rtap_join=1m elements=1
 .csparam elements_set={elements}
 
@@ -21,7 +21,7 @@ xdut vcc 0 iref bias_en bias_en_n core_en vb pgate ca_p_core ca_n fa_p fa_n cb_p
 + tiamesh_core
 Vsense_ca ca_p ca_p_core 0
 xperiphery vcc 0 pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
-+ detune={detune} rtap={rtap} k_detune={k_detune}
++ detune={detune} rtap={rtap} tank_c_a={tank_c_a} tank_c_b={tank_c_b}
 .include $ROOT/benches/detune.spice
 
 * ONE ELEMENT ALONE
@@ -48,7 +48,7 @@ Binject cb_n cb_p I = v(inject_g)*(v(cb_p)-v(cb_n)) + v(inject_c)*i(Vsense)
 * The network alone on nodes of its own, with the common-node feed, for the admittance that
 * joining the taps adds. Its ports carry no current outside the AC runs.
 xjoin j_ca_p j_ca_n j_fa_p j_fa_n j_cb_p j_cb_n j_fb_p j_fb_n j_cm 0 j_tap_p j_tap_n tiamesh_network
-+ detune={detune} k_detune={k_detune} rtap={rtap_join}
++ detune={detune} tank_c_a={tank_c_a} tank_c_b={tank_c_b} rtap={rtap_join}
 xjoin_feed 0 j_cm 0 rsil w=10u l=22u
 Ijoin_a j_ca_n j_ca_p dc 0 ac 0
 Ijoin_b j_cb_n j_cb_p dc 0 ac 0

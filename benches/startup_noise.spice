@@ -5,13 +5,15 @@
 * places the collectors on ca_p, ca_n, cb_p and cb_n, and includes this file after its detune
 * search where it has one; the block below sizes the sources from a .noise run with the tails
 * off.
-Ina_p 0 ca_p dc 0 ac 1 trrandom(2 2p 0 {noise_sigma} 0)
+Ina_p 0 ca_p dc 0 ac 0 trrandom(2 2p 0 {noise_sigma} 0)
 Ina_n 0 ca_n trrandom(2 2p 0 {noise_sigma} 0)
 Inb_p 0 cb_p trrandom(2 2p 0 {noise_sigma} 0)
 Inb_n 0 cb_n trrandom(2 2p 0 {noise_sigma} 0)
 
 .control
 * thermal level at a collector, tails off
+* Ina_p carries its AC drive only in these two runs, so that it stays out of the detune search.
+alter Ina_p ac=1
 noise v(ca_p) Ina_p lin 1 125e9 125e9
 * The noise plot's name depends on the analyses before it, so its value is kept in a variable.
 let vn = onoise_spectrum

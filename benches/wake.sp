@@ -2,7 +2,7 @@ tiamesh wake-up testbench
 .include $ROOT/build/seq/tiamesh_seq_cosim.spice
 .include $ROOT/cells/tiamesh.spice
 .include $ROOT/benches/drive.spice
-.param noise_sigma=9.2u
+.param noise_sigma=9.2u detune=0.005 tank_c_a=50f tank_c_b=50f
 
 * SUPPLIES AND REFERENCE
 Vcc vcc 0 {vdd}
@@ -22,8 +22,10 @@ Rpd pd_src pd 100
 * The network's line noise runs from the start. Its level is the pair testbench's .noise result
 * at tt, 16.5 uA per 0.5 ps sample, rescaled to the network's 4 ps samples and their sinc
 * roll-off at f0 (9.2 uA, as it was at 2 ps). This deck runs no analysis but the transient,
-* because the co-simulated RTL can run only once in an ngspice session.
-xdut vcc vdd 0 iref pd clk ready tiamesh noise_sigma={noise_sigma} noise_delay=0
+* because the co-simulated RTL can run only once in an ngspice session, so meas/wake.tcl runs the
+* detune search in a deck of its own (benches/tank_search.sp) and sets tank_c_a and tank_c_b.
+xdut vcc vdd 0 iref pd clk ready tiamesh detune={detune} tank_c_a={tank_c_a} tank_c_b={tank_c_b}
++ noise_sigma={noise_sigma} noise_delay=0
 Cready ready 0 10f
 
 * The trapezoidal rule with ngspice's own step control and relative tolerance: this run judges

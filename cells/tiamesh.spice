@@ -4,8 +4,8 @@
 
 .include $ROOT/cells/tiamesh_pair.spice
 
-.subckt tiamesh VCC VDD VSS IREF PD CLK READY detune=0.005 k_detune=0.88 noise_sigma=0
-+ noise_delay=1
+.subckt tiamesh VCC VDD VSS IREF PD CLK READY detune=0.005 tank_c_a=50f tank_c_b=50f
++ noise_sigma=0 noise_delay=1
 
 * INPUT CELLS
 xpd_in pd_in PD VDD VSS sg13g2_buf_1
@@ -22,5 +22,6 @@ xready_buf READY ready_raw VDD VSS sg13g2_buf_2
 
 * PAIR
 xpair VCC VSS IREF bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
-+ detune={detune} k_detune={k_detune} noise_sigma={noise_sigma} noise_delay={noise_delay}
++ detune={detune} tank_c_a={tank_c_a} tank_c_b={tank_c_b} noise_sigma={noise_sigma}
++ noise_delay={noise_delay}
 .ends tiamesh

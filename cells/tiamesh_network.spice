@@ -37,10 +37,15 @@ Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale
 * The base line is 38 deg, shorter than the 68.3 deg that equation (3) gives for the bare HBT,
 * because the drawn base node carries about 7 fF of extracted wiring and cmim plate, as much as
 * 40 deg of a 155 ohm line. theta_beyond follows to keep f0 inside its row at fast process.
-* Element B's lines are scaled by 1/(1 + detune/k_detune), so B's free-running frequency sits
-* detune above A's. k_detune corrects for the core capacitance that the scaling cannot reach.
-* Its default is the share found at typical, and a testbench that can run an AC analysis sets
-* it from its own corner's resonance search.
+* DETUNE
+* detune is B's free-running frequency offset over A's. It loads one tank at its collectors, on
+* the core side of the join, so both elements and both stubs stay equal: A's for a positive
+* detune, which makes B the faster, and B's for a negative one. tank_c_a and tank_c_b are each
+* tank's equivalent capacitance at one collector, so that a load of
+* tank_c ((1 + |detune|)^2 - 1) moves that element by exactly the detune. Their defaults are
+* the values found at typical, and every testbench sets them from its own corner's resonance
+* search. line_scale_b scales all of B's lines, the former detune, and stays 1 outside the
+* coupling testbench.
 * The taps of A+ and B+ are joined, and so are those of A- and B-, through rtap. The coupling
 * testbench raises rtap to open the taps.
 * Resistors are silent in a transient, so the lines' thermal noise enters as a seeded random
@@ -50,22 +55,29 @@ Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale
 * trrandom source with a delay, so noise_delay is 0 to switch the noise on and 1 s (the
 * default) to keep its breakpoints out of every other transient.
 .subckt tiamesh_network ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm vss tap_p tap_n
-+ detune=0.005 k_detune=0.88 rtap=1m z0=30 zf=155 phi_slot=5 phi_base=38 theta_beyond=24
-+ f0=125e9 q=10 noise_sigma=0 noise_delay=1
++ detune=0.005 tank_c_a=50f tank_c_b=50f line_scale_b=1 rtap=1m z0=30 zf=155 phi_slot=5
++ phi_base=38 theta_beyond=24 f0=125e9 q=10 noise_sigma=0 noise_delay=1
 .param w0 = {2*3.14159265358979*f0}
-.param scale_b = {1/(1 + detune/k_detune)}
+.param load_a = {tank_c_a*((1 + max(detune, 0))*(1 + max(detune, 0)) - 1)}
+.param load_b = {tank_c_b*(1/((1 + min(detune, 0))*(1 + min(detune, 0))) - 1)}
 Xap ca_p tap_ap cm fa_p vss tiamesh_half z0={z0} zf={zf} phi_slot={phi_slot} phi_base={phi_base}
 + theta_beyond={theta_beyond} w0={w0} q={q} scale=1
 Xan ca_n tap_an cm fa_n vss tiamesh_half z0={z0} zf={zf} phi_slot={phi_slot} phi_base={phi_base}
 + theta_beyond={theta_beyond} w0={w0} q={q} scale=1
 Xbp cb_p tap_bp cm fb_p vss tiamesh_half z0={z0} zf={zf} phi_slot={phi_slot} phi_base={phi_base}
-+ theta_beyond={theta_beyond} w0={w0} q={q} scale={scale_b}
++ theta_beyond={theta_beyond} w0={w0} q={q} scale={line_scale_b}
 Xbn cb_n tap_bn cm fb_n vss tiamesh_half z0={z0} zf={zf} phi_slot={phi_slot} phi_base={phi_base}
-+ theta_beyond={theta_beyond} w0={w0} q={q} scale={scale_b}
++ theta_beyond={theta_beyond} w0={w0} q={q} scale={line_scale_b}
 Rtap_ap tap_ap tap_p {rtap}
 Rtap_bp tap_bp tap_p {rtap}
 Rtap_an tap_an tap_n {rtap}
 Rtap_bn tap_bn tap_n {rtap}
+
+* DETUNE LOAD
+Cdetune_ap ca_p vss {load_a}
+Cdetune_an ca_n vss {load_a}
+Cdetune_bp cb_p vss {load_b}
+Cdetune_bn cb_n vss {load_b}
 
 * LINE NOISE
 Ina_p vss ca_p trrandom(2 4p {noise_delay} {noise_sigma} 0)

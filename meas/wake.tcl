@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-lappend auto_path [file dirname [file normalize [info script]]]
+set here [file dirname [file normalize [info script]]]
+lappend auto_path $here
 package require oscmeas
 
 # Figures at READY come from this much of the run after READY rises.
@@ -49,7 +50,7 @@ proc FirstAbove {time waves level t0} {
     return $first
 }
 
-proc main {argv} {
+proc measure {argv} {
     global after_ready_ns least_floor_v floor_factor leave_floor_ns final_ns
     lassign [oscmeas::arguments wake.tcl $argv] path
     set waves [oscmeas::read $path]
@@ -102,10 +103,49 @@ proc main {argv} {
     return $figures
 }
 
-if {[catch {main $argv} figures]} {
+# RUNS UNDER SIGNOFF
+# The co-simulated sequencer allows one analysis a session, so the detune search runs in a deck
+# of its own first, and the wake-up deck then takes its tank capacitances.
+proc simulate {} {
+    global here
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set; run this bench through signoff"
+        }
+    }
+    set dir $::env(SIGNOFF_DIR)
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set root [file dirname $here]
+
+    set output [model::Simulate $dir tank_search \
+        [model::Deck [file join $root benches tank_search.sp] $header $netlist {}]]
+    set search [dict create]
+    foreach name {tank_c_a tank_c_b} {
+        set value [loop::value $output $name tank_search.sp]
+        if {!($value > 0)} {
+            error "tank_search.sp found no tank capacitance: $name = $value"
+        }
+        dict set search $name $value
+    }
+    model::Simulate $dir wake [model::Deck [file join $root benches wake.sp] $header $netlist $search]
+    return [list [file join $dir wake.dat] $search]
+}
+
+set search {}
+if {[llength $argv] == 0 && [info exists env(SIGNOFF_HEADER)]} {
+    # model.tcl brings the element testbench's procedures with it, main among them.
+    source [file join $here model.tcl]
+    if {[catch {simulate} result]} {
+        puts stderr "wake.tcl: $result"
+        exit 1
+    }
+    lassign $result argv search
+}
+if {[catch {measure $argv} figures]} {
     puts stderr "wake.tcl: $figures"
     exit 1
 }
-dict for {name value} $figures {
+dict for {name value} [dict merge $search $figures] {
     puts "$name = [format %.9g $value]"
 }

@@ -57,9 +57,10 @@ Iprobe_p 0 ca_p dc 0 ac 0
 Idiff ca_n ca_p dc 0 ac 0
 
 * TAP SECTION ALONE
-* Shorted at the tap, a lossless copy of the tap section must read Z0 tan(pi/8) at f0.
+* Shorted at the tap, a lossless copy of the tap section must read Z0 tan(pi/8) at f0. Its
+* impedance is the network's, read from the network's own tap section below.
 Itap 0 tap_in dc 0 ac 1
-xtap tap_in 0 0 tiamesh_line_section z=30 theta=22.5 w0=7.853981634e11 q=1e6
+xtap tap_in 0 0 tiamesh_line_section z={tap_z0} theta=22.5 w0=7.853981634e11 q=1e6
 
 .options method=trap reltol=1e-4 rshunt=1e12
 .control
@@ -67,6 +68,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+
+* LINE IMPEDANCE
+* The tap section's series L is Z0 sin(pi/8)/w0 and each shunt C tan(pi/16)/(w0 Z0), so Z0
+* follows from their ratio. coupling.tcl reads it from network.txt.
+let z0_network = sqrt(@l.xperiphery.xnet.xap.xtap.l1[inductance]/@c.xperiphery.xnet.xap.xtap.c1[capacitance]*tan(pi/16)/sin(pi/8))
+echo "z0_ohm = $&z0_network" > network.txt
+set z0_value = $&z0_network
+alterparam tap_z0=$z0_value
+reset
 
 * thermal level at a collector, tails off
 alter Iprobe_p ac=1
@@ -79,8 +89,9 @@ let zc = mag(v(ca_p))
 * 2 ps samples, as in benches/startup_noise.spice
 let sigma = $noise_density/zc*sqrt(1/(2*2e-12))/0.9003
 let xtap = imag(v(tap_in))
+let z0_tan = $z0_value*tan(pi/8)
 echo "tap_reactance_ohm = $&xtap"
-echo "z0_tan_ohm = 12.4264069"
+echo "z0_tan_ohm = $&z0_tan"
 alterparam noise_sigma=$&sigma
 
 * susceptance slope at A's collectors, taps open, core on

@@ -56,6 +56,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
+* LINE IMPEDANCE
+* From the ratio of the tap section's series L, Z0 sin(pi/8)/w0, to its shunt C,
+* tan(pi/16)/(w0 Z0). element.tcl reads it from network.txt.
+let z0_network = sqrt(@l.xdut.xperiphery.xnet.xap.xtap.l1[inductance]/@c.xdut.xperiphery.xnet.xap.xtap.c1[capacitance]*tan(pi/16)/sin(pi/8))
+echo "z0_ohm = $&z0_network" > network.txt
+
 * injection steps, no detune
 save v(cb_p) v(cb_n) v(ca_p) v(ca_n) v(xdut.xcore.eb) v(inject_g) v(inject_c)
 tran 0.1p 5n 0 0.1p

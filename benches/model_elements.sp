@@ -63,6 +63,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
+* LINE IMPEDANCE
+* From the ratio of the tap section's series L, Z0 sin(pi/8)/w0, to its shunt C,
+* tan(pi/16)/(w0 Z0). model.tcl reads it from network.txt.
+let z0_network = sqrt(@l.xperiphery.xnet.xap.xtap.l1[inductance]/@c.xperiphery.xnet.xap.xtap.c1[capacitance]*tan(pi/16)/sin(pi/8))
+echo "z0_ohm = $&z0_network" > network.txt
+
 * join, taps closed and open, differential currents into each element in turn
 foreach resistance 1m 1g
   set taps = closed

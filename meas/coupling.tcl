@@ -10,7 +10,7 @@ set set_detune 0.01
 set tap_angle [expr {acos(-1) / 8.0}]
 
 proc usage {} {
-    error "usage: coupling.tcl FOLDER --z0 OHM ?--window-ns W?"
+    error "usage: coupling.tcl FOLDER ?--window-ns W?"
 }
 
 proc Waves {folder name} {
@@ -59,17 +59,16 @@ proc Predicted {offset q z0 rtank} {
 proc main {argv} {
     global resolution_deg set_detune
     set folder [lindex $argv 0]
-    set z0 {}
     set window 4.0
     foreach {key value} [lrange $argv 1 end] {
         switch -- $key {
-            --z0 {set z0 $value}
             --window-ns {set window $value}
             default usage
         }
     }
-    if {$folder eq "" || ![string is double -strict $z0]} usage
+    if {$folder eq "" || [string match -* $folder] || ![string is double -strict $window]} usage
 
+    set z0 [oscmeas::line_impedance $folder]
     set figures [dict create z0_ohm $z0]
     set problems {}
 

@@ -17,7 +17,7 @@ set schedule {
 }
 
 proc usage {} {
-    error "usage: element.tcl FOLDER --z0 OHM"
+    error "usage: element.tcl FOLDER"
 }
 
 proc Waves {folder name} {
@@ -206,15 +206,9 @@ proc LockedPhase {slopeA slopeW join swing mismatch offset} {
 
 proc main {argv} {
     global tap_angle schedule settle
+    if {[llength $argv] != 1 || [string match -* [lindex $argv 0]]} usage
     set folder [lindex $argv 0]
-    set z0 {}
-    foreach {key value} [lrange $argv 1 end] {
-        switch -- $key {
-            --z0 {set z0 $value}
-            default usage
-        }
-    }
-    if {$folder eq "" || ![string is double -strict $z0] || !($z0 > 0)} usage
+    set z0 [oscmeas::line_impedance $folder]
     set pi [expr {acos(-1)}]
 
     # INJECTION STEPS

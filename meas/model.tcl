@@ -9,7 +9,6 @@ namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable setDetune 0.005
     variable tapAngle [expr {acos(-1) / 8.0}]
-    variable z0 30.0              ;# ohm, the network's line impedance
     variable window 0.4e-9        ;# s, free-running window at the end of A's run
     variable pairWindow 1.2e-9    ;# s, locked window at the end of the pair's run
     variable growthLow 0.01       ;# share of the final swing where the growth fit starts
@@ -285,8 +284,7 @@ proc model::FreeMode {join} {
 }
 
 # The closed form of the reference paper, the full phase difference in degrees.
-proc model::ClosedForm {offset q rtank} {
-    variable z0
+proc model::ClosedForm {offset q rtank z0} {
     variable tapAngle
     set strength [expr {$q * pow($z0 * tan($tapAngle) / $rtank, 2)}]
     return [expr {2.0 * atan($offset * $strength) * 180.0 / acos(-1)}]
@@ -307,7 +305,6 @@ proc model::LockedPhase {folder} {
 proc model::main {} {
     variable root
     variable setDetune
-    variable z0
     variable tapAngle
     variable joinCheck
     variable lockLimit
@@ -332,6 +329,7 @@ proc model::main {} {
     # out-of-phase mode, no in-phase lock can follow, and the element runs are not made.
     set deck [file join $root benches model_elements.sp]
     Simulate $dir model_join [Deck $deck $header $netlist [dict create detune $detune elements 0]]
+    set z0 [oscmeas::line_impedance $dir]
     lassign [FreeMode [Join $dir model $joinCheck]] even odd
     set figures [dict create join_in_phase_ms [expr {1e3 * $even}] join_out_of_phase_ms [expr {1e3 * $odd}]]
     if {abs($odd) < abs($even)} {
@@ -379,7 +377,7 @@ proc model::main {} {
     lassign [Wakes [RunModel $dir $fit]] ready phase problems
     set offset [expr {$fb / $fa - 1.0}]
     set figures [dict merge $figures [dict create \
-        closed_form_deg [ClosedForm $offset $q $rtank] \
+        closed_form_deg [ClosedForm $offset $q $rtank $z0] \
         freq_a_ghz [expr {1e-9 * $fa}] freq_b_ghz [expr {1e-9 * $fb}] \
         offset_pct [expr {100.0 * $offset}] \
         swing_a_v [dict get $a swing] swing_b_v [dict get $b swing] \

@@ -99,6 +99,22 @@ proc oscmeas::ac_rows {path what width} {
     return $rows
 }
 
+# Line impedance of the lumped network as simulated, which a testbench writes into network.txt
+# of its folder as "z0_ohm = Z".
+proc oscmeas::line_impedance {folder} {
+    set path [file join $folder network.txt]
+    if {![file readable $path]} {
+        error "no line impedance file $path"
+    }
+    set handle [open $path]
+    set text [string trim [::read $handle]]
+    close $handle
+    if {![regexp {^z0_ohm = (\S+)$} $text -> z0] || ![string is double -strict $z0] || !($z0 > 0)} {
+        error "no line impedance in $path: \"$text\""
+    }
+    return [expr {double($z0)}]
+}
+
 proc oscmeas::column {waves name} {
     if {![dict exists $waves $name]} {
         error "waveform column $name missing"

@@ -104,6 +104,7 @@ proc buildFolder {folder} {
     lockedRun $folder locked_zero.dat 0.0
     halfRun $folder locked_half.dat $phasePlus
     writeText [file join $synthetic::cases $folder admittance.dat] [admittanceText]
+    writeText [file join $synthetic::cases $folder network.txt] "z0_ohm = 30\n"
     return [file join $synthetic::cases $folder]
 }
 
@@ -126,7 +127,7 @@ set keys [list {*}$cornerKeys phase_plus_deg phase_minus_deg phase_measured_deg 
 # FIGURES OF A KNOWN FOLDER
 
 test coupling-1.1 {every figure of the nominal folder} -body {
-    lassign [synthetic::run coupling.tcl $nominal --z0 30 --window-ns 0.5] code out err
+    lassign [synthetic::run coupling.tcl $nominal --window-ns 0.5] code out err
     set result [figures $out]
     list $code $err [expr {[dict keys $result] eq [list {*}$keys closed_form_ratio]}] \
         [near [dict get $result z0_ohm] 30.0 0.0] \
@@ -152,7 +153,7 @@ test coupling-2.1 {zero-detune floor of 0.0015 deg} -setup {
     set folder [variant generated_coupling_floor]
     lockedRun $folder locked_zero.dat 0.0015
 } -body {
-    lassign [synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5] code out err
+    lassign [synthetic::run coupling.tcl $folder --window-ns 0.5] code out err
     set result [figures $out]
     list $code $err [expr {[dict keys $result] eq $keys}] \
         [near [dict get $result floor_deg] 0.0015 1e-5] \
@@ -166,7 +167,7 @@ test coupling-2.2 {half-step run 0.002 deg away} -setup {
     set folder [variant generated_coupling_step]
     halfRun $folder locked_half.dat [expr {$phasePlus + 0.002}]
 } -body {
-    lassign [synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5] code out err
+    lassign [synthetic::run coupling.tcl $folder --window-ns 0.5] code out err
     set result [figures $out]
     list $code $err [expr {[dict keys $result] eq $keys}] \
         [near [dict get $result step_error_deg] 0.002 1e-5] \
@@ -180,8 +181,9 @@ test coupling-2.2 {half-step run 0.002 deg away} -setup {
 test coupling-2.3 {floor above a tenth of the prediction} -setup {
     set folder [variant generated_coupling_tenth]
     lockedRun $folder locked_zero.dat 0.0005
+    writeText [file join $folder network.txt] "z0_ohm = 10\n"
 } -body {
-    lassign [synthetic::run coupling.tcl $folder --z0 10 --window-ns 0.5] code out err
+    lassign [synthetic::run coupling.tcl $folder --window-ns 0.5] code out err
     set result [figures $out]
     list $code $err [expr {[dict keys $result] eq $keys}] \
         [near [dict get $result z0_rtank_sq] [expr {(10.0 / $rtank) ** 2}] 1e-6]
@@ -195,7 +197,7 @@ test coupling-3.1 {missing half-step run} -setup {
     set folder [variant generated_coupling_missing]
     file delete [file join $folder locked_half.dat]
 } -body {
-    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+    synthetic::run coupling.tcl $folder --window-ns 0.5
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {coupling.tcl: waveform file *generated_coupling_missing/locked_half.dat: not found}}
@@ -204,7 +206,7 @@ test coupling-3.2 {missing admittance file} -setup {
     set folder [variant generated_coupling_missing]
     file delete [file join $folder admittance.dat]
 } -body {
-    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+    synthetic::run coupling.tcl $folder --window-ns 0.5
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {coupling.tcl: no admittance file *admittance.dat}}
@@ -213,7 +215,7 @@ test coupling-3.3 {garbled susceptance in the admittance file} -setup {
     set folder [variant generated_coupling_garbled]
     writeText [file join $folder admittance.dat] [string map {5.100000000000e-04 5.1000000000O0e-04} [admittanceText]]
 } -body {
-    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+    synthetic::run coupling.tcl $folder --window-ns 0.5
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {coupling.tcl: bad number in *admittance.dat: *5.1000000000O0e-04*}}
@@ -222,7 +224,7 @@ test coupling-3.4 {garbled real part in the admittance file} -setup {
     set folder [variant generated_coupling_garbled]
     writeText [file join $folder admittance.dat] [string map {-1.870000000000e-03 -1.87000000O000e-03} [admittanceText]]
 } -body {
-    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+    synthetic::run coupling.tcl $folder --window-ns 0.5
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {coupling.tcl: bad number in *admittance.dat: *1.87000000O000e-03*}}
@@ -231,7 +233,7 @@ test coupling-3.5 {admittance file without its header line} -setup {
     set folder [variant generated_coupling_garbled]
     writeText [file join $folder admittance.dat] [join [lrange [split [admittanceText] \n] 1 end] \n]
 } -body {
-    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+    synthetic::run coupling.tcl $folder --window-ns 0.5
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {coupling.tcl: no frequency header in *admittance.dat}}
@@ -242,7 +244,7 @@ test coupling-3.6 {collector current out of the HBT} -setup {
     dict set waves ica [lmap current [dict get $waves ica] {expr {-$current}}]
     synthetic::write [file join $folder locked_zero.dat] $waves
 } -body {
-    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+    synthetic::run coupling.tcl $folder --window-ns 0.5
 } -cleanup {
     file delete -force $folder
 } -result {1 {} {coupling.tcl: the HBT delivers no fundamental power at the collector}}
@@ -255,7 +257,7 @@ test coupling-3.7 {truncated run of one element alone} -setup {
     close $chan
     writeText $path [join [lreplace $lines end end [string range [lindex $lines end] 0 16]] \n]
 } -body {
-    lassign [synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5] code out err
+    lassign [synthetic::run coupling.tcl $folder --window-ns 0.5] code out err
     list $code $out [string match "coupling.tcl: waveform file $path line [llength $lines]: 1 fields, header has 2" $err]
 } -cleanup {
     file delete -force $folder
@@ -265,14 +267,32 @@ test coupling-3.8 {missing run of element A alone} -setup {
     set folder [variant generated_coupling_missing]
     file delete [file join $folder alone_a.dat]
 } -body {
-    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+    synthetic::run coupling.tcl $folder --window-ns 0.5
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {coupling.tcl: waveform file *alone_a.dat: not found}}
 
-test coupling-3.9 {no Z0} -body {
-    synthetic::run coupling.tcl $nominal --window-ns 0.5
-} -result {1 {} {coupling.tcl: usage: coupling.tcl FOLDER --z0 OHM ?--window-ns W?}}
+test coupling-3.9 {no folder} -body {
+    synthetic::run coupling.tcl --window-ns 0.5
+} -result {1 {} {coupling.tcl: usage: coupling.tcl FOLDER ?--window-ns W?}}
+
+test coupling-3.10 {missing line impedance file} -setup {
+    set folder [variant generated_coupling_network]
+    file delete [file join $folder network.txt]
+} -body {
+    synthetic::run coupling.tcl $folder --window-ns 0.5
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {} {coupling.tcl: no line impedance file *generated_coupling_network/network.txt}}
+
+test coupling-3.11 {garbled line impedance} -setup {
+    set folder [variant generated_coupling_network]
+    writeText [file join $folder network.txt] "z0_ohm = 30 ohm\n"
+} -body {
+    synthetic::run coupling.tcl $folder --window-ns 0.5
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {} {coupling.tcl: no line impedance in *network.txt: "z0_ohm = 30 ohm"}}
 
 # OTHER CORNERS
 
@@ -283,7 +303,7 @@ test coupling-4.1 {corner figures without the comparison runs} -setup {
         file delete [file join $folder $name]
     }
 } -body {
-    lassign [synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5] code out err
+    lassign [synthetic::run coupling.tcl $folder --window-ns 0.5] code out err
     set result [figures $out]
     list $code $err [expr {[dict keys $result] eq $cornerKeys}] \
         [near [dict get $result offset_ratio] 0.875 1e-4] \
@@ -298,7 +318,7 @@ test coupling-4.2 {typical run without the comparison runs} -setup {
     set ::env(SIGNOFF_VDD) 1.5
     set ::env(SIGNOFF_TEMP) 27
 } -body {
-    synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5
+    synthetic::run coupling.tcl $folder --window-ns 0.5
 } -cleanup {
     unset ::env(SIGNOFF_VDD) ::env(SIGNOFF_TEMP)
     file delete -force $folder
@@ -312,7 +332,7 @@ test coupling-4.3 {slow corner voltage is not typical} -setup {
     set ::env(SIGNOFF_VDD) 1.4
     set ::env(SIGNOFF_TEMP) 27
 } -body {
-    lassign [synthetic::run coupling.tcl $folder --z0 30 --window-ns 0.5] code out err
+    lassign [synthetic::run coupling.tcl $folder --window-ns 0.5] code out err
     list $code $err [expr {[dict keys [figures $out]] eq $cornerKeys}]
 } -cleanup {
     unset ::env(SIGNOFF_VDD) ::env(SIGNOFF_TEMP)

@@ -119,6 +119,12 @@ proc joinFiles {name side extra} {
     }
 }
 
+proc writeText {path text} {
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+}
+
 proc buildFolder {name {extra 0.0}} {
     global f0 swing
     set folder [file join $synthetic::cases $name]
@@ -129,6 +135,7 @@ proc buildFolder {name {extra 0.0}} {
     synthetic::write [file join $name element_minus.dat] [freeWaves [expr {1.02 * $swing}] [expr {0.99 * $f0}]]
     joinFiles $name plus $extra
     joinFiles $name minus [expr {-$extra}]
+    writeText [file join $folder network.txt] "z0_ohm = 30\n"
     return $folder
 }
 
@@ -144,7 +151,7 @@ proc variant {name} {
 set nominal [buildFolder generated_element]
 
 test element-1.1 {every figure of the nominal folder} -body {
-    lassign [synthetic::run element.tcl $nominal --z0 30] code out err
+    lassign [synthetic::run element.tcl $nominal] code out err
     set result [figures $out]
     list $code $err \
         [near [dict get $result f0_ghz] 125.0 1e-4] \
@@ -166,7 +173,7 @@ test element-1.1 {every figure of the nominal folder} -body {
 test element-1.3 {conductance from a lossy join} -setup {
     set folder [buildFolder generated_element_lossy 20e-6]
 } -body {
-    lassign [synthetic::run element.tcl $folder --z0 30] code out err
+    lassign [synthetic::run element.tcl $folder] code out err
     set result [figures $out]
     list $code $err \
         [near [dict get $result join_conductance_plus_ms] 0.02 1e-6] \
@@ -189,7 +196,7 @@ test element-2.1 {held element oscillating} -setup {
     synthetic::write [file join generated_element_held element_plus.dat] \
         [freeWaves [expr {0.98 * $swing}] [expr {1.01 * $f0}] 0.05]
 } -body {
-    synthetic::run element.tcl $folder --z0 30
+    synthetic::run element.tcl $folder
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {element.tcl: held element swings * V, so the element is not alone}}
@@ -198,7 +205,7 @@ test element-2.2 {missing detune run} -setup {
     set folder [variant generated_element_missing]
     file delete [file join $folder element_minus.dat]
 } -body {
-    synthetic::run element.tcl $folder --z0 30
+    synthetic::run element.tcl $folder
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {element.tcl: waveform file *generated_element_missing/element_minus.dat: not found}}
@@ -213,7 +220,7 @@ test element-2.3 {garbled injection column} -setup {
     puts -nonewline $chan [regsub {5\.00000000e-05} $text {5.0000000O0e-05}]
     close $chan
 } -body {
-    synthetic::run element.tcl $folder --z0 30
+    synthetic::run element.tcl $folder
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {element.tcl: waveform file *element_steps.dat line *: field "5.0000000O0e-05" is not a finite number}}
@@ -224,7 +231,7 @@ test element-2.4 {no injection column} -setup {
     dict unset waves capacitance
     synthetic::write [file join generated_element_column element_steps.dat] $waves
 } -body {
-    synthetic::run element.tcl $folder --z0 30
+    synthetic::run element.tcl $folder
 } -cleanup {
     file delete -force $folder
 } -result {1 {} {element.tcl: waveform column capacitance missing}}
@@ -235,7 +242,7 @@ test element-2.5 {no conductance step} -setup {
     dict set waves conductance [lrepeat [llength [dict get $waves time]] 0.0]
     synthetic::write [file join generated_element_flat element_steps.dat] $waves
 } -body {
-    synthetic::run element.tcl $folder --z0 30
+    synthetic::run element.tcl $folder
 } -cleanup {
     file delete -force $folder
 } -result {1 {} {element.tcl: no conductance step between conductance_down and conductance_up}}
@@ -244,14 +251,44 @@ test element-2.6 {missing join file} -setup {
     set folder [variant generated_element_join]
     file delete [file join $folder join_minus_open_b.dat]
 } -body {
-    synthetic::run element.tcl $folder --z0 30
+    synthetic::run element.tcl $folder
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {} {element.tcl: no join file *join_minus_open_b.dat}}
 
-test element-2.7 {no Z0} -body {
-    synthetic::run element.tcl $nominal
-} -result {1 {} {element.tcl: usage: element.tcl FOLDER --z0 OHM}}
+test element-2.7 {no folder} -body {
+    synthetic::run element.tcl
+} -result {1 {} {element.tcl: usage: element.tcl FOLDER}}
+
+test element-2.8 {missing line impedance file} -setup {
+    set folder [variant generated_element_network]
+    file delete [file join $folder network.txt]
+} -body {
+    synthetic::run element.tcl $folder
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {} {element.tcl: no line impedance file *generated_element_network/network.txt}}
+
+test element-2.9 {garbled line impedance} -setup {
+    set folder [variant generated_element_network]
+    writeText [file join $folder network.txt] "z0_ohm = 3O\n"
+} -body {
+    synthetic::run element.tcl $folder
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {} {element.tcl: no line impedance in *network.txt: "z0_ohm = 3O"}}
+
+# Z0 enters the stub of the ideal join, so half the impedance moves the prediction.
+test element-2.10 {line impedance read from the folder} -setup {
+    set folder [variant generated_element_z0]
+    writeText [file join $folder network.txt] "z0_ohm = 15\n"
+} -body {
+    lassign [synthetic::run element.tcl $folder] code out err
+    set result [figures $out]
+    list $code $err [expr {abs([dict get $result phase_ideal_join_deg] - ($tank + $mismatch)) > 0.005}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {} 1}
 
 file delete -force $nominal
 

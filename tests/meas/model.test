@@ -62,10 +62,12 @@ test seed-order {a later start-up needs a smaller seed} -body {
 
 # CLOSED FORM
 test closed-form-sign {the closed form follows the sign of the offset, 2 atan(d Q (Z0 tan/R)^2)} -body {
-    set plus [model::ClosedForm 0.01 8.0 176.0]
+    set plus [model::ClosedForm 0.01 8.0 176.0 30.0]
     set expected [expr {2.0 * atan(0.01 * 8.0 * pow(30.0 * tan($pi / 8.0) / 176.0, 2)) * 180.0 / $pi}]
-    list [near $plus $expected 1e-9] [expr {[model::ClosedForm -0.01 8.0 176.0] < 0}]
-} -result {1 1}
+    set half [model::ClosedForm 0.01 8.0 176.0 15.0]
+    list [near $plus $expected 1e-9] [expr {[model::ClosedForm -0.01 8.0 176.0 30.0] < 0}] \
+        [near $half [expr {$expected / 4.0}] 1e-3]
+} -result {1 1 1}
 
 # FREE MODE
 test free-mode {the join as drawn loads the out-of-phase mode, crossed taps the in-phase mode} -body {

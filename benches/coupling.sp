@@ -94,9 +94,10 @@ echo "tap_reactance_ohm = $&xtap"
 echo "z0_tan_ohm = $&z0_tan"
 alterparam noise_sigma=$&sigma
 
-* susceptance slope at A's collectors, taps open, core on
+* susceptance slope at A's collectors, taps open, core on, no detune load
 alterparam rtap=1g
 alterparam core_init=1
+alterparam detune=0
 reset
 alter Idiff ac=1
 ac lin 3 124e9 126e9
@@ -104,26 +105,35 @@ let ydiff = 1/(v(ca_p)-v(ca_n))
 wrdata admittance.dat ydiff
 alterparam core_init=0
 
-* each element alone, taps open
+* each element alone, taps open, at each sign of detune
 * The offset over the last 0.6 ns of a 1.8 ns run is that of a 3 ns run to 1e-4 of itself.
+* A positive detune loads A and a negative one B, so both elements run at both signs.
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
 alterparam quiet_b=10p
-reset
-tran 0.2p 1.8n 0 0.2p
-let vda = v(ca_p)-v(ca_n)
-wrdata alone_a.dat vda
+foreach offset 0.01 -0.01
+  set side = plus
+  if $offset < 0
+    set side = minus
+  end
+  alterparam detune=$offset
+  reset
+  tran 0.2p 1.8n 0 0.2p
+  let vda = v(ca_p)-v(ca_n)
+  wrdata alone_a_{$side}.dat vda
+end
 alterparam quiet_b=1a
 alterparam quiet_a=10p
-alterparam detune=0.01
-reset
-tran 0.2p 1.8n 0 0.2p
-let vdb = v(cb_p)-v(cb_n)
-wrdata alone_b_plus.dat vdb
-alterparam detune=-0.01
-reset
-tran 0.2p 1.8n 0 0.2p
-let vdb = v(cb_p)-v(cb_n)
-wrdata alone_b_minus.dat vdb
+foreach offset 0.01 -0.01
+  set side = plus
+  if $offset < 0
+    set side = minus
+  end
+  alterparam detune=$offset
+  reset
+  tran 0.2p 1.8n 0 0.2p
+  let vdb = v(cb_p)-v(cb_n)
+  wrdata alone_b_{$side}.dat vdb
+end
 alterparam quiet_a=1a
 
 * Rtank in the locked pair at zero detune, and the phase floor
@@ -166,6 +176,35 @@ if (abs(supply - 1.5) < 1e-6) & (abs(temperature - 27) < 1e-6)
   let vda = v(ca_p)-v(ca_n)
   let vdb = v(cb_p)-v(cb_n)
   wrdata locked_half.dat vda vdb
+
+  * LINE-SCALED DETUNE
+  * The former detune, all of B's lines scaled, with no tank load. 0.83 is the lines' share of
+  * B's tank at typical, which only sizes the offset, because the offsets are measured in the
+  * runs of B alone here. A alone needs no run of its own, since no load sits on it at -1 %.
+  alterparam detune=0
+  foreach offset 0.01 -0.01
+    set side = plus
+    if $offset < 0
+      set side = minus
+    end
+    let line_scale = 1/(1 + $offset/0.83)
+    alterparam line_scale_b=$&line_scale
+    alterparam quiet_a=10p
+    alterparam rtap=1g
+    reset
+    save v(cb_p) v(cb_n)
+    tran 0.2p 1.8n 0 0.2p
+    let vdb = v(cb_p)-v(cb_n)
+    wrdata line_alone_b_{$side}.dat vdb
+    alterparam quiet_a=1a
+    alterparam rtap=1m
+    reset
+    save v(ca_p) v(ca_n) v(cb_p) v(cb_n)
+    tran 0.2p 2.6n 0 0.2p
+    let vda = v(ca_p)-v(ca_n)
+    let vdb = v(cb_p)-v(cb_n)
+    wrdata line_locked_{$side}.dat vda vdb
+  end
 end
 .endc
 .end

@@ -17,6 +17,13 @@ proc Waves {folder name} {
     return [oscmeas::read [file join $folder $name]]
 }
 
+# Offset of B over A, each element alone at the same detune.
+proc Offset {folder side} {
+    set a [FreeFrequency [Waves $folder alone_a_$side.dat] vda 0.6]
+    set b [FreeFrequency [Waves $folder alone_b_$side.dat] vdb 0.6]
+    return [expr {$b / $a - 1.0}]
+}
+
 proc LockedPhase {waves t0 t1} {
     set time [oscmeas::column $waves time]
     set pair [oscmeas::pair $time [oscmeas::column $waves vda] [oscmeas::column $waves vdb] $t0 $t1]
@@ -73,9 +80,8 @@ proc main {argv} {
     set problems {}
 
     # free-running offsets, each element alone
-    set alone [FreeFrequency [Waves $folder alone_a.dat] vda 0.6]
-    set plus [expr {[FreeFrequency [Waves $folder alone_b_plus.dat] vdb 0.6] / $alone - 1.0}]
-    set minus [expr {[FreeFrequency [Waves $folder alone_b_minus.dat] vdb 0.6] / $alone - 1.0}]
+    set plus [Offset $folder plus]
+    set minus [Offset $folder minus]
     dict set figures offset_plus_pct [expr {100.0 * $plus}]
     dict set figures offset_minus_pct [expr {100.0 * $minus}]
     dict set figures offset_ratio [expr {($plus - $minus) / (2.0 * $set_detune)}]
@@ -123,8 +129,22 @@ proc main {argv} {
     if {$step > $resolution_deg} {
         lappend problems "half-step run moves the phase by [format %.2g $step] deg"
     }
+
+    # former detune, all of B's lines scaled
+    set alone [FreeFrequency [Waves $folder alone_a_minus.dat] vda 0.6]
+    set linePlus [expr {[FreeFrequency [Waves $folder line_alone_b_plus.dat] vdb 0.6] / $alone - 1.0}]
+    set lineMinus [expr {[FreeFrequency [Waves $folder line_alone_b_minus.dat] vdb 0.6] / $alone - 1.0}]
+    set lineMeasured [expr {([LockedPhase [Waves $folder line_locked_plus.dat] $t0 $t1] \
+        - [LockedPhase [Waves $folder line_locked_minus.dat] $t0 $t1]) / 2.0}]
+    set linePredicted [expr {([Predicted $linePlus $q $z0 $rtank] - [Predicted $lineMinus $q $z0 $rtank]) / 2.0}]
+    dict set figures line_offset_plus_pct [expr {100.0 * $linePlus}]
+    dict set figures line_offset_minus_pct [expr {100.0 * $lineMinus}]
+    dict set figures line_phase_measured_deg $lineMeasured
+    dict set figures line_phase_predicted_deg $linePredicted
+
     if {[llength $problems] == 0} {
         dict set figures closed_form_ratio [expr {$measured / $predicted}]
+        dict set figures line_scaled_ratio [expr {$lineMeasured / $linePredicted}]
     }
     return [list $figures $problems]
 }

@@ -27,6 +27,10 @@ set offsetPlus 0.009
 set offsetMinus -0.0085
 set phasePlus 0.02
 set phaseMinus -0.02
+set lineOffsetPlus 0.0095
+set lineOffsetMinus -0.0098
+set linePhasePlus -0.018
+set linePhaseMinus 0.019
 
 set q [expr {2.0 * $synthetic::pi * $f0 * $slope * $rtank}]
 
@@ -38,6 +42,8 @@ proc predicted {offset} {
 
 set predicted [expr {([predicted $offsetPlus] - [predicted $offsetMinus]) / 2.0}]
 set measured [expr {($phasePlus - $phaseMinus) / 2.0}]
+set linePredicted [expr {([predicted $lineOffsetPlus] - [predicted $lineOffsetMinus]) / 2.0}]
+set lineMeasured [expr {($linePhasePlus - $linePhaseMinus) / 2.0}]
 
 # SYNTHETIC FOLDER
 
@@ -47,11 +53,11 @@ set openGrid [synthetic::grid $f0 200 40 21]
 set lockedGrid [synthetic::grid $f0 75 80 23]
 set halfGrid [synthetic::grid $f0 75 160 29]
 
-# One element alone: its differential voltage at its own free-running frequency.
-proc aloneRun {folder name column offset} {
+# One element alone: its differential voltage at its own free-running frequency, f0 (1 + shift).
+proc aloneRun {folder name column shift} {
     global f0 openGrid
     synthetic::write [file join $folder $name] [dict create time $openGrid \
-        $column [synthetic::tone $openGrid 0.0 0.7 [expr {$f0 * (1.0 + $offset)}] 40.0]]
+        $column [synthetic::tone $openGrid 0.0 0.7 [expr {$f0 * (1.0 + $shift)}] 40.0]]
 }
 
 # The collector current flows into the HBT. Its fundamental has an in-phase part
@@ -93,15 +99,23 @@ proc writeText {path text} {
     close $chan
 }
 
+# A positive detune loads A, which runs 0.9 % under B, and B sits 0.2 % over the unloaded A
+# of the negative runs, so reading the plus offset against the wrong A run gives 0.2 %.
 proc buildFolder {folder} {
     global offsetPlus offsetMinus phasePlus phaseMinus
+    global lineOffsetPlus lineOffsetMinus linePhasePlus linePhaseMinus
     file mkdir [file join $synthetic::cases $folder]
-    aloneRun $folder alone_a.dat vda 0.0
-    aloneRun $folder alone_b_plus.dat vdb $offsetPlus
+    aloneRun $folder alone_a_plus.dat vda [expr {1.002 / (1.0 + $offsetPlus) - 1.0}]
+    aloneRun $folder alone_b_plus.dat vdb 0.002
+    aloneRun $folder alone_a_minus.dat vda 0.0
     aloneRun $folder alone_b_minus.dat vdb $offsetMinus
+    aloneRun $folder line_alone_b_plus.dat vdb $lineOffsetPlus
+    aloneRun $folder line_alone_b_minus.dat vdb $lineOffsetMinus
     lockedRun $folder locked_plus.dat $phasePlus
     lockedRun $folder locked_minus.dat $phaseMinus
     lockedRun $folder locked_zero.dat 0.0
+    lockedRun $folder line_locked_plus.dat $linePhasePlus
+    lockedRun $folder line_locked_minus.dat $linePhaseMinus
     halfRun $folder locked_half.dat $phasePlus
     writeText [file join $synthetic::cases $folder admittance.dat] [admittanceText]
     writeText [file join $synthetic::cases $folder network.txt] "z0_ohm = 30\n"
@@ -122,14 +136,15 @@ set nominal [buildFolder generated_coupling]
 set cornerKeys [list z0_ohm offset_plus_pct offset_minus_pct offset_ratio rtank_ohm q_loaded \
     z0_rtank_sq floor_deg]
 set keys [list {*}$cornerKeys phase_plus_deg phase_minus_deg phase_measured_deg phase_predicted_deg \
-    step_error_deg]
+    step_error_deg line_offset_plus_pct line_offset_minus_pct line_phase_measured_deg \
+    line_phase_predicted_deg]
 
 # FIGURES OF A KNOWN FOLDER
 
 test coupling-1.1 {every figure of the nominal folder} -body {
     lassign [synthetic::run coupling.tcl $nominal --window-ns 0.5] code out err
     set result [figures $out]
-    list $code $err [expr {[dict keys $result] eq [list {*}$keys closed_form_ratio]}] \
+    list $code $err [expr {[dict keys $result] eq [list {*}$keys closed_form_ratio line_scaled_ratio]}] \
         [near [dict get $result z0_ohm] 30.0 0.0] \
         [near [dict get $result offset_plus_pct] 0.9 1e-3] \
         [near [dict get $result offset_minus_pct] -0.85 1e-3] \
@@ -143,8 +158,18 @@ test coupling-1.1 {every figure of the nominal folder} -body {
         [near [dict get $result phase_predicted_deg] $predicted 1e-5] \
         [expr {[dict get $result floor_deg] < 1e-4}] \
         [expr {[dict get $result step_error_deg] < 1e-4}] \
-        [near [dict get $result closed_form_ratio] [expr {$measured / $predicted}] 1e-3]
-} -result {0 {} 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+        [near [dict get $result closed_form_ratio] [expr {$measured / $predicted}] 1e-3] \
+        [near [dict get $result line_offset_plus_pct] 0.95 1e-3] \
+        [near [dict get $result line_offset_minus_pct] -0.98 1e-3] \
+        [near [dict get $result line_phase_measured_deg] $lineMeasured 1e-5] \
+        [near [dict get $result line_phase_predicted_deg] $linePredicted 1e-5] \
+        [near [dict get $result line_scaled_ratio] [expr {$lineMeasured / $linePredicted}] 1e-3]
+} -result {0 {} 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# The line-scaled runs lock with the faster element lagging, so their ratio is negative.
+test coupling-1.2 {the known ratios differ in sign} -body {
+    list [expr {$measured / $predicted > 0.5}] [expr {$lineMeasured / $linePredicted < -0.5}]
+} -result {1 1}
 
 # NO CLOSED-FORM RATIO
 
@@ -263,14 +288,14 @@ test coupling-3.7 {truncated run of one element alone} -setup {
     file delete -force $folder
 } -result {1 {} 1}
 
-test coupling-3.8 {missing run of element A alone} -setup {
+test coupling-3.8 {missing run of the loaded element A alone} -setup {
     set folder [variant generated_coupling_missing]
-    file delete [file join $folder alone_a.dat]
+    file delete [file join $folder alone_a_plus.dat]
 } -body {
     synthetic::run coupling.tcl $folder --window-ns 0.5
 } -cleanup {
     file delete -force $folder
-} -match glob -result {1 {} {coupling.tcl: waveform file *alone_a.dat: not found}}
+} -match glob -result {1 {} {coupling.tcl: waveform file *alone_a_plus.dat: not found}}
 
 test coupling-3.9 {no folder} -body {
     synthetic::run coupling.tcl --window-ns 0.5
@@ -294,12 +319,22 @@ test coupling-3.11 {garbled line impedance} -setup {
     file delete -force $folder
 } -match glob -result {1 {} {coupling.tcl: no line impedance in *network.txt: "z0_ohm = 30 ohm"}}
 
+test coupling-3.12 {missing line-scaled run at typical} -setup {
+    set folder [variant generated_coupling_line]
+    file delete [file join $folder line_locked_minus.dat]
+} -body {
+    synthetic::run coupling.tcl $folder --window-ns 0.5
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {} {coupling.tcl: waveform file *line_locked_minus.dat: not found}}
+
 # OTHER CORNERS
 
 # Away from typical the testbench writes no comparison runs, and the corner figures stand alone.
 test coupling-4.1 {corner figures without the comparison runs} -setup {
     set folder [variant generated_coupling_corner]
-    foreach name {locked_plus.dat locked_minus.dat locked_half.dat} {
+    foreach name {locked_plus.dat locked_minus.dat locked_half.dat line_alone_b_plus.dat
+            line_alone_b_minus.dat line_locked_plus.dat line_locked_minus.dat} {
         file delete [file join $folder $name]
     }
 } -body {

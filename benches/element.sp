@@ -1,7 +1,8 @@
 tiamesh element testbench
 .include $ROOT/cells/tiamesh_pair.spice
 .include $ROOT/benches/drive.spice
-.param detune=0 gstep=50u cstep=0.1 core_on=1 hold=10p rtap=1g
+.param detune=0 gstep=50u cstep=0.1 core_on=1 hold_a=1a hold_b=1a rtap=1g tank_c_a=50f tank_c_b=50f
+.param core_init=0 search_ac=0
 
 * SUPPLY AND REFERENCE
 Vcc vcc 0 {vdd}
@@ -10,23 +11,27 @@ xsink iref 0 bench_iref_sink
 * ENABLES
 * Bias and tails are on from the operating point, so the bias has settled before the kick.
 Vbias_src bias_src 0 {vdd}
-Vcore_src core_src 0 {core_on*vdd}
+Vcore_src core_src 0 {max(core_on, core_init)*vdd}
 xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
 
 * DEVICE UNDER TEST
-* Element B is measured because only its lines follow the detune. The taps are open.
+* Element B is measured, with A held off, except at a positive detune, which loads A's tank, so
+* A is measured there with B held off. The taps are open.
 xdut vcc 0 iref bias_en bias_en_n core_en ca_p ca_n cb_p cb_n cm tap_p tap_n tiamesh_pair
-+ detune={detune} rtap={rtap}
++ detune={detune} rtap={rtap} tank_c_a={tank_c_a} tank_c_b={tank_c_b}
+.include $ROOT/benches/detune.spice
 
-* ELEMENT A HELD OFF
-* Each collector of A goes to VSS through 10 pF, 0.13 ohm at f0, which carries no DC and leaves
-* every bias as it is. A differential short alone is not enough: with the taps open, A's and B's
-* collector common modes then oscillate against each other near 125 GHz, at 0.29 V a collector.
-* Shorting both collectors to ground makes A's lines an open at the common node, so B's common
-* mode sees the 16 ohm feed and dies, while B's wanted mode keeps the common node as its
-* virtual ground.
-Chold_p ca_p 0 {hold}
-Chold_n ca_n 0 {hold}
+* ONE ELEMENT HELD OFF
+* Each collector of the held element goes to VSS through 10 pF, 0.13 ohm at f0, which carries no
+* DC and leaves every bias as it is. A differential short alone is not enough: with the taps
+* open, A's and B's collector common modes then oscillate against each other near 125 GHz, at
+* 0.29 V a collector. Shorting both collectors to ground makes the held element's lines an open
+* at the common node, so the other's common mode sees the 16 ohm feed and dies, while its wanted
+* mode keeps the common node as its virtual ground.
+Chold_a_p ca_p 0 {hold_a}
+Chold_a_n ca_n 0 {hold_a}
+Chold_b_p cb_p 0 {hold_b}
+Chold_b_n cb_n 0 {hold_b}
 
 * JOIN PORTS
 * Differential AC currents into each element's collectors, with the tails off, give the
@@ -36,7 +41,8 @@ Iport_b cb_n cb_p dc 0 ac 0
 
 * START
 * One 10 ps differential current pulse instead of noise, so every run is deterministic.
-Ikick cb_n cb_p pulse(0 1m 20p 5p 5p 10p 1)
+Ikick_a ca_n ca_p pulse(0 1m 20p 5p 5p 10p 1)
+Ikick_b cb_n cb_p pulse(0 1m 20p 5p 5p 10p 1)
 
 * INJECTION AT B'S COLLECTORS
 * Bench sources add a differential conductance step (in phase) and a capacitance step
@@ -62,7 +68,9 @@ set numdgt=12
 let z0_network = sqrt(@l.xdut.xperiphery.xnet.xap.xtap.l1[inductance]/@c.xdut.xperiphery.xnet.xap.xtap.c1[capacitance]*tan(pi/16)/sin(pi/8))
 echo "z0_ohm = $&z0_network" > network.txt
 
-* injection steps, no detune
+* injection steps, no detune, A held
+alterparam hold_a=10p
+reset
 save v(cb_p) v(cb_n) v(ca_p) v(ca_n) v(xdut.xcore.eb) v(inject_g) v(inject_c)
 tran 0.1p 5n 0 0.1p
 let vd = v(cb_p)-v(cb_n)
@@ -73,18 +81,22 @@ let conductance = v(inject_g)
 let capacitance = v(inject_c)*1e-15
 wrdata element_steps.dat vd vhold vce_p vce_n conductance capacitance
 
-* free-running swing and frequency at +-1 % detune, no injection
+* free-running swing and frequency at +-1 % detune, no injection, the loaded element alone
 alterparam gstep=0
 alterparam cstep=0
 alterparam detune=0.01
+alterparam hold_a=1a
+alterparam hold_b=10p
 reset
 save v(cb_p) v(cb_n) v(ca_p) v(ca_n)
 tran 0.1p 2n 0 0.1p
-let vd = v(cb_p)-v(cb_n)
-let vhold = v(ca_p)-v(ca_n)
+let vd = v(ca_p)-v(ca_n)
+let vhold = v(cb_p)-v(cb_n)
 wrdata element_plus.dat vd vhold
 
 alterparam detune=-0.01
+alterparam hold_a=10p
+alterparam hold_b=1a
 reset
 save v(cb_p) v(cb_n) v(ca_p) v(ca_n)
 tran 0.1p 2n 0 0.1p
@@ -94,7 +106,7 @@ wrdata element_minus.dat vd vhold
 
 * network join at +-1 % detune, tails off and A's collectors free
 alterparam core_on=0
-alterparam hold=1a
+alterparam hold_a=1a
 foreach offset 0.01 -0.01
   set side = plus
   if $offset < 0

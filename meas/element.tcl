@@ -223,6 +223,8 @@ proc main {argv} {
     dict with admittance {}
 
     # FREE-RUNNING DETUNE
+    # A positive detune loads A's tank, and the plus run holds A. A and B are mirror images, so
+    # the element measured at no detune stands for the unloaded one at either sign.
     set plus [FreeRunning $folder element_plus.dat]
     set minus [FreeRunning $folder element_minus.dat]
 
@@ -240,8 +242,17 @@ proc main {argv} {
     set ideal {}
     set full {}
     foreach side {plus minus} free [list $plus $minus] {
-        set offset [expr {2.0 * $pi * ([dict get $free freq] - $f0)}]
-        set mismatch [expr {[dict get $free amplitude] - $swing}]
+        # B's frequency over A's, and B's swing less A's
+        set fLoaded [dict get $free freq]
+        set sLoaded [dict get $free amplitude]
+        if {$side eq "plus"} {
+            set ratio [expr {$f0 / $fLoaded}]
+            set mismatch [expr {$swing - $sLoaded}]
+        } else {
+            set ratio [expr {$fLoaded / $f0}]
+            set mismatch [expr {$sLoaded - $swing}]
+        }
+        set offset [expr {2.0 * $pi * $f0 * ($ratio - 1.0)}]
         set tank [expr {$stub * $stub * $swing * $gA * $bW * $offset / $denominator}]
         set slope [expr {$stub * $gW * $offset}]
         set amplitude [expr {$stub * $gA * $mismatch / $denominator}]
@@ -253,7 +264,7 @@ proc main {argv} {
         lappend full [expr {$phase * 180.0 / $pi}]
         lassign $join y11 y12 y21 y22
         set transfer [CScale [CAdd [CAdd $y22 $y21] [CScale [CAdd $y11 $y12] -1.0]] 0.5e3]
-        dict set figures offset_${side}_pct [expr {100.0 * [dict get $free freq] / $f0 - 100.0}]
+        dict set figures offset_${side}_pct [expr {100.0 * ($ratio - 1.0)}]
         dict set figures swing_${side}_v [dict get $free amplitude]
         dict set figures join_conductance_${side}_ms [lindex $transfer 0]
         dict set figures join_susceptance_${side}_ms [lindex $transfer 1]

@@ -20,7 +20,9 @@ proc figures {text} {
 # A conductance step of +-50 uS moves the swing by +-0.02 V and the frequency by +-0.04 GHz,
 # and a capacitance step of +-0.1 fF moves only the frequency, by +-0.25 GHz. So dG/dA is
 # 2.5 mS/V, dB/dw is 50 fF, dB/dA is -2*pi*2e9*50e-15 S/V and dG/dw is zero.
-# At +1 % the element runs 2 % below the nominal 0.7 V, and 2 % above it at -1 %.
+# A positive detune loads A, so the +1 % run holds A at f0/1.01 and 2 % above the nominal 0.7 V,
+# and the -1 % run holds B at 0.99 f0 and 2 % above 0.7 V. B runs 1 % above A and 2 % below it in
+# swing at +1 %, and 1 % below A and 2 % above it at -1 %.
 # The nominal folder's join is the ideal one: A's and B's stubs of Z0 tan(pi/8) in series on
 # each side, 4 Z0 tan(pi/8) between the differential ports. In the lossy folder B also gets
 # 20 uS more conductance than A from the join at +1 % (less at -1 %), which moves B back by
@@ -131,7 +133,7 @@ proc buildFolder {name {extra 0.0}} {
     file delete -force $folder
     file mkdir $folder
     synthetic::write [file join $name element_steps.dat] [stepWaves]
-    synthetic::write [file join $name element_plus.dat] [freeWaves [expr {0.98 * $swing}] [expr {1.01 * $f0}]]
+    synthetic::write [file join $name element_plus.dat] [freeWaves [expr {1.02 * $swing}] [expr {$f0 / 1.01}]]
     synthetic::write [file join $name element_minus.dat] [freeWaves [expr {1.02 * $swing}] [expr {0.99 * $f0}]]
     joinFiles $name plus $extra
     joinFiles $name minus [expr {-$extra}]
@@ -194,7 +196,7 @@ test element-1.2 {the known answers are not near zero} -body {
 test element-2.1 {held element oscillating} -setup {
     set folder [variant generated_element_held]
     synthetic::write [file join generated_element_held element_plus.dat] \
-        [freeWaves [expr {0.98 * $swing}] [expr {1.01 * $f0}] 0.05]
+        [freeWaves [expr {1.02 * $swing}] [expr {$f0 / 1.01}] 0.05]
 } -body {
     synthetic::run element.tcl $folder
 } -cleanup {

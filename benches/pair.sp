@@ -27,7 +27,8 @@ xperiphery vcc 0 pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n
 
 * The trapezoidal rule adds no numerical damping, so at 0.25 ps (31 steps a cycle) it keeps f0
 * within 0.2 % and the swing within 0.5 % of a 0.1 ps Gear run, where 0.2 ps Gear loses 0.4 %
-* and 0.9 % (design notes, section CI time).
+* and 0.9 % (design notes, section CI time). The swing creeps for about 3 ns after the start,
+* so the run ends at 3.5 ns and pair.tcl checks that its final window has settled.
 .options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
@@ -37,7 +38,7 @@ set numdgt=12
 
 save v(ca_p) v(ca_n) v(cb_p) v(cb_n) v(core_en) v(xdut.ea) v(xdut.eb)
 + v(xdut.xm.emitter_a0) v(xdut.xm.emitter_b0)
-tran 0.25p 2.7n 0 0.25p
+tran 0.25p 3.5n 0 0.25p
 let vda = v(ca_p)-v(ca_n)
 let vdb = v(cb_p)-v(cb_n)
 let core_en = v(core_en)

@@ -391,6 +391,17 @@ proc oscmeas::startup {time value tEnable swing} {
     return [expr {($settled - $tEnable) * 1e9}]
 }
 
+# Relative change of the fundamental from the first to the second half of [t0, t1].
+proc oscmeas::swing_change {time value t0 t1} {
+    set middle [expr {0.5 * ($t0 + $t1)}]
+    set first [dict get [tone $time $value $t0 $middle] amplitude]
+    set second [dict get [tone $time $value $middle $t1] amplitude]
+    if {!($first > 0.0)} {
+        error "no swing in the first half of the window"
+    }
+    return [expr {$second / $first - 1.0}]
+}
+
 # Elements are {value swing} pairs; the slowest start-up is returned.
 proc oscmeas::startup_worst {time tEnable elements} {
     if {[llength $elements] == 0} {

@@ -35,18 +35,28 @@ proc pairFile {name swingB freqB} {
 
 # PAIR DRIVER
 
+# B's envelope 1 - exp(-(t - 22.5 ps)/50 ps) still rises by 0.44 % between the halves of the last
+# 60 ps, which averages 0.4962 V, and by 1.06 % over the last 100 ps.
 test drivers-1.1 {pair figures from real ngspice output} -body {
-    lassign [synthetic::run pair.tcl [case ngspice_pair.txt] --window-ns 0.1 --cycles 4] code out err
+    lassign [synthetic::run pair.tcl [case ngspice_pair.txt] --window-ns 0.06 --cycles 4] code out err
     set result [figures $out]
     list $code $err [dict keys $result] \
         [near [dict get $result f0_ghz] 125.0 0.01] \
         [near [dict get $result phase_deg] 3.0 0.02] \
-        [near [dict get $result swing_v] 0.494 0.002] \
-        [near [dict get $result startup_ns] 0.110 0.012] \
+        [near [dict get $result swing_v] 0.4962 0.001] \
+        [near [dict get $result startup_ns] 0.108 0.012] \
+        [near [dict get $result swing_drift_pct] 0.444 0.02] \
         [near [dict get $result vce_peak_v] 1.749 0.003] \
         [near [dict get $result tail_vce_v] 0.450 0.001] \
         [near [dict get $result tail_vce_min_v] 0.440 0.001]
-} -result {0 {} {f0_ghz phase_deg swing_v startup_ns vce_peak_v tail_vce_v tail_vce_min_v} 1 1 1 1 1 1 1}
+} -result {0 {} {f0_ghz phase_deg swing_v startup_ns swing_drift_pct vce_peak_v tail_vce_v tail_vce_min_v} 1 1 1 1 1 1 1 1}
+
+test drivers-1.1b {a window that has not settled gives no swing or start-up} -body {
+    lassign [synthetic::run pair.tcl [case ngspice_pair.txt] --window-ns 0.1 --cycles 4] code out err
+    set result [figures $out]
+    list $code [string match "pair.tcl: the swing changes by 1.06 % *has not settled*" $err] [dict keys $result] \
+        [near [dict get $result swing_drift_pct] 1.058 0.02]
+} -result {0 1 {f0_ghz phase_deg swing_drift_pct vce_peak_v tail_vce_v tail_vce_min_v} 1}
 
 test drivers-1.2 {default window longer than the run} -body {
     synthetic::run pair.tcl [case ngspice_pair.txt]

@@ -143,6 +143,92 @@ test pair-5.5 {enable that never rises} -body {
     oscmeas::enable_time $slowGrid [lrepeat [llength $slowGrid] 0.0]
 } -returnCodes error -result {enable waveform never rises above 0 V}
 
+# SETTLED WINDOW
+# Runs of the pair testbench's length (3.5 ns, core_en at 0.17 ns, final window 0.8 ns). The
+# envelope reaches 70 % of the swing in 0.15 ns and creeps up to the rest with time constant
+# tau: 0.7 (1 - exp(-t/36 ps)) + 0.3 (1 - exp(-t/tau)) from core_en. With tau = 4 ns its true
+# time to 1 dB is 4 ln(0.3/(1 - 10^(-1/20))) = 4.06 ns, and it rises by 1.70 % between the
+# halves of the window. With tau = 0.3 ns it has settled, and reaches 1 dB at 0.305 ns.
+set creepEnable 0.17e-9
+set creepGrid [synthetic::grid $f0 437.5 40 13]
+
+proc creepEnvelope {t tau} {
+    global creepEnable
+    if {$t < $creepEnable} {
+        return 0.0
+    }
+    set age [expr {$t - $creepEnable}]
+    expr {0.7 * (1.0 - exp(-$age / 36e-12)) + 0.3 * (1.0 - exp(-$age / $tau))}
+}
+
+# Mean of the slow part's shortfall over [a, b], and so the change between the window's halves.
+proc creepChange {tau t0 t1} {
+    global creepEnable
+    set middle [expr {0.5 * ($t0 + $t1)}]
+    set means {}
+    foreach {a b} [list $t0 $middle $middle $t1] {
+        set short [expr {0.3 * $tau / ($b - $a) * (exp(-($a - $creepEnable) / $tau) - exp(-($b - $creepEnable) / $tau))}]
+        lappend means [expr {1.0 - $short}]
+    }
+    expr {[lindex $means 1] / [lindex $means 0] - 1.0}
+}
+
+proc creepFile {name tau} {
+    global creepGrid creepEnable f0
+    set omega [expr {2.0 * $synthetic::pi * $f0}]
+    set envelope [lmap t $creepGrid {creepEnvelope $t $tau}]
+    synthetic::write $name [dict create time $creepGrid \
+        vda [lmap t $creepGrid e $envelope {expr {0.6 * $e * cos($omega * $t) + 1e-5 * sin(0.37 * $omega * $t)}}] \
+        vdb [lmap t $creepGrid e $envelope {expr {0.55 * $e * cos($omega * $t + 0.01) + 1e-5 * sin(0.41 * $omega * $t)}}] \
+        core_en [lmap t $creepGrid {expr {$t < $creepEnable ? 0.0 : 1.5}}] \
+        vce_q [lmap t $creepGrid e $envelope {expr {1.1 + 0.3 * $e * cos($omega * $t)}}] \
+        vce_tail_a [lmap t $creepGrid {expr {0.35 + 0.01 * cos(2.0 * $omega * $t)}}]]
+}
+
+proc figures {text} {
+    set result [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            return -code error "unparsed line: $line"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+test pair-7.1 {the known answers of the creep} -body {
+    set t1 [lindex $creepGrid end]
+    list [near [creepChange 4e-9 [expr {$t1 - 0.8e-9}] $t1] 0.0170 0.0005] \
+        [expr {abs([creepChange 0.3e-9 [expr {$t1 - 0.8e-9}] $t1]) < 1e-4}]
+} -result {1 1}
+
+test pair-7.2 {a slow creep gives no swing and no start-up} -setup {
+    set path [creepFile generated_creep.txt 4e-9]
+} -body {
+    lassign [synthetic::run pair.tcl $path --window-ns 0.8] code out err
+    set result [figures $out]
+    set t1 [lindex $creepGrid end]
+    list $code [string match "pair.tcl: the swing changes by 1.* % between the*has not settled*" $err] \
+        [dict exists $result swing_v] [dict exists $result startup_ns] \
+        [near [dict get $result swing_drift_pct] [expr {100.0 * [creepChange 4e-9 [expr {$t1 - 0.8e-9}] $t1]}] 0.05] \
+        [near [dict get $result f0_ghz] 125.0 0.01] \
+        [near [dict get $result vce_peak_v] [expr {1.1 + 0.3 * [creepEnvelope $t1 4e-9]}] 0.001]
+} -cleanup {
+    file delete $path
+} -result {0 1 0 0 1 1 1}
+
+test pair-7.3 {a settled start-up still reads} -setup {
+    set path [creepFile generated_settled.txt 0.3e-9]
+} -body {
+    lassign [synthetic::run pair.tcl $path --window-ns 0.8] code out err
+    set result [figures $out]
+    list $code $err [near [dict get $result swing_v] 0.55 0.001] \
+        [near [dict get $result startup_ns] 0.305 0.012] \
+        [expr {abs([dict get $result swing_drift_pct]) < 0.05}]
+} -cleanup {
+    file delete $path
+} -result {0 {} 1 1 1}
+
 # VCE PEAK
 
 # The emitter lags the collector by 90 degrees, so the true peak is

@@ -1,9 +1,12 @@
 * tiamesh bias: tail mirror and base-bias generator with the cores' DC load
 
-* The bias settles within 8 ns of bias_en, so the reference steps 40 ns after it, and the run
-* ends 30 ns after the step.
-.param t_on=2n t_step=42n t_end=72n
+* The macro's sequence: core_en follows bias_en by 10 ns, the shortest delay of the sequencer
+* (PD released just before a gated clock edge, then one more 100 MHz cycle). The bias settles
+* within 8 ns of bias_en, the tails within a few ns of core_en, so the reference steps 40 ns
+* after bias_en, and the run ends 30 ns after the step.
+.param t_on=2n t_core=12n t_step=42n t_end=72n
 .csparam t_on={t_on}
+.csparam t_core={t_core}
 .csparam t_step={t_step}
 .csparam t_end={t_end}
 
@@ -17,7 +20,7 @@ vbias_pulse bias_src 0 pulse(0 {vdd} {t_on} 50p 50p 1 2)
 rbias_src bias_src bias_in 100
 xbias_buf bias_en bias_in vcc 0 sg13g2_buf_1
 xbias_inv bias_en_n bias_in vcc 0 sg13g2_inv_1
-vcore_pulse core_src 0 pulse(0 {vdd} {t_on} 50p 50p 1 2)
+vcore_pulse core_src 0 pulse(0 {vdd} {t_core} 50p 50p 1 2)
 rcore_src core_src core_in 100
 xcore_buf core_en core_in vcc 0 sg13g2_buf_1
 
@@ -41,15 +44,17 @@ xfeed vccd col_common 0 rsil w=20u l=18.8u
 
 .control
 set num_threads=1
-save i(vsense_a) i(vsense_b) v(vb) v(vcc) v(xdut.xm.ref) i(vpd)
+save i(vsense_a) i(vsense_b) v(vb) v(vcc) v(xdut.xm.ref) v(xdut.xm.base) i(vpd)
 tran 10p $&t_end
 linearize
 
 * WINDOWS
 let off = (time ge t_on - 1.5e-9) * (time le t_on - 0.5e-9)
+let at_core = (time ge t_core - 0.2e-9) * (time le t_core)
 let before = (time ge t_step - 2e-9) * (time le t_step)
 let after = time ge t_end - 2e-9
-let settling = (time gt t_on) * (time le t_step)
+let biasing = (time gt t_on) * (time le t_core)
+let settling = (time gt t_core) * (time le t_step)
 let stepped = time gt t_step
 
 * SETTLED VALUES
@@ -75,9 +80,35 @@ if figures_found = 0
 end
 print pd_ua tail_ma vb_v ref_headroom_v
 
-* SETTLING
-* Both figures divide by the settled values, so they are skipped where a tail or vb never came up.
+* BIAS SETTLING FROM BIAS_EN
+* The tails carry no current before core_en, so the bias is judged by what sets them: vb within
+* 1 % and the tails' base line within kT/q ln(1.01), which moves a tail current by 1 %, both
+* against their values at core_en.
 let alive = (final_a gt 1e-5) * (final_b gt 1e-5) * (final_vb gt 0.1)
+let kelvin = @rbias_src[temp] + 273.15
+let base_band = 1.380649e-23 * kelvin / 1.602176634e-19 * ln(1.01)
+let core_vb = mean(v(vb) * at_core) / mean(at_core)
+let core_base = mean(v(xdut.xm.base) * at_core) / mean(at_core)
+if alive
+  let out_vb = abs(v(vb) / core_vb - 1) gt 0.01
+  let out_base = abs(v(xdut.xm.base) - core_base) gt base_band
+  let last = vecmax(time * out_vb * biasing)
+  let last_base = vecmax(time * out_base * biasing)
+  if last_base > last
+    let last = last_base
+  end
+  if last < t_core - 0.5e-9
+    let settle_ns = 1e9 * (last - t_on)
+    print settle_ns
+  else
+    echo "settle_ns: the bias has not settled 0.5 ns before core_en"
+  end
+else
+  echo "settle_ns: a tail or vb never came up"
+end
+
+* TAIL SETTLING FROM CORE_EN
+* Tail currents and vb within 1 % of their values before the reference step.
 if alive
   let out_a = abs(tail_a / final_a - 1) gt 0.01
   let out_b = abs(tail_b / final_b - 1) gt 0.01
@@ -92,13 +123,13 @@ if alive
     let last = last_vb
   end
   if last < t_step - 10e-9
-    let settle_ns = 1e9 * (last - t_on)
-    print settle_ns
+    let core_settle_ns = 1e9 * (last - t_core)
+    print core_settle_ns
   else
-    echo "settle_ns: not settled within 10 ns of the reference step"
+    echo "core_settle_ns: not settled within 10 ns of the reference step"
   end
 else
-  echo "settle_ns: a tail or vb never came up"
+  echo "core_settle_ns: a tail or vb never came up"
 end
 
 * REFERENCE STEP

@@ -435,3 +435,58 @@ Cases found while building
        longer run (design notes, CI time with the model, logic and flow). CI: 91.8
        CPU-minutes.
      - the CI run's own time (README)
+
+Review of the drawn design
+--------------------------
+
+The design with the drawn core, the model, the sequencer flow and the datasheet was read against
+its netlists, layout script, testbenches and a clean CI run, with runs outside the project on
+copies of it. Rows D2, D3, D6 and D8 are below, and D1, D4, D5 and D7 are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D2
+     - The detune scaled all of B's lines, feedback lines and stub included, so it detuned B's
+       element and not its tank, which the closed form does not contain. Both gave a locked
+       phase of the opposite sign (ratio -0.919 at tt).
+     - serious
+     - The detune loads one tank at its collectors with a capacitance (A's for a positive
+       detune, B's for a negative one), calibrated at each corner by a resonance search of each
+       element in turn, with the small-signal shift taken as 0.925 of the free-running one.
+       Each element is run alone at both signs. The former line-scaled ratio is printed beside
+       the row as line_scaled_ratio. The closed-form ratio is +0.413 at tt, still under 0.7.
+     - ``coupling`` closed_form_ratio (row closed_form), offset_ratio (row detune_offset),
+       line_scaled_ratio
+   * - D3
+     - The pair testbench's swing window ended at 2.7 ns, 2.5 ns after core_en, so the start-up
+       row could not fail, and a slow creep read as settled. The swing read 2 to 4 % under its
+       settled value.
+     - serious
+     - The run ends at 3.5 ns with a 0.8 ns window, and swing_v and startup_ns have no value
+       when either swing changes by more than 1 % between the window's halves. Peak VCE is read
+       over the whole run.
+     - ``pair`` swing_drift_pct, swing_v, startup_ns (rows swing, startup), Tcl tests pair-7.1 to
+       pair-7.3, drivers-1.1b
+   * - D6
+     - The bias testbench switched the tails on with bias_en, a sequence that the macro never
+       makes, and nothing measured the tails' settling after core_en.
+     - serious
+     - core_en follows bias_en by 10 ns, the sequencer's shortest delay. settle_ns is the bias's
+       settling before core_en (vb within 1 %, the tails' base line within kT/q ln(1.01)), and
+       core_settle_ns the tails' settling after core_en.
+     - ``bias`` settle_ns (row bias_settle), core_settle_ns, fault circuit_large_decoupling
+   * - D8
+     - The wake and harmonic testbenches kept the default detune correction at every corner,
+       and Z0 was typed in three scripts.
+     - minor
+     - Every testbench of the pair runs the detune search, the wake-up through a deck of its
+       own. Z0 is read from the network's tap section as simulated.
+     - ``wake``, ``harmonic`` (their printed tank_c_a and tank_c_b), Tcl tests coupling-3.10,
+       coupling-3.11, element-2.8 to element-2.10

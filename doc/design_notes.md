@@ -105,7 +105,8 @@ after each reset.
 With k_detune = 0.85 the realised free-running offset was 0.86 of the set detune (0.895 % and
 -0.823 % for +-1 %). k_detune is now 0.73, which gives 1.005 at tt but 1.15 at slow_cold and 0.52
 at fast_hot, so the detune_offset row is open. Whether the open-tap elements pull each other at
-fast_hot, which would shrink the measured offset, has not been checked.
+fast_hot, which would shrink the measured offset, has not been checked. The detune is now a
+load on one tank (section Detune as a tank load).
 
 ## Locked phase against the closed form: the sign is opposite
 
@@ -530,3 +531,147 @@ on the waveforms of the last of those runs cut short:
 
 The CI run on a clean clone of commit 6496879 then took 1,067 s and 91.8 CPU-minutes, with every
 figure of the pair, model, wake, kick, bias, loop, pd, logic and flow testbenches as before.
+
+## Detune as a tank load
+
+The closed form of the reference paper (High-Power Radiation at 1 THz in Silicon, Appendix,
+equations (20) to (27)) takes the two tanks' resonances on the core side of the join, with equal
+elements and equal stubs. Scaling all of B's lines moved B's feedback lines and B's stub as well,
+so it detuned B's element, not its tank. The network now loads one tank at its collectors with a
+capacitance to VSS: A's for a positive detune, so that B is the faster, and B's for a negative
+one. Both elements and both stubs stay as drawn. line_scale_b keeps the former scaling for the
+coupling testbench alone.
+
+The load is tank_c ((1 + |detune|)^2 - 1) at each collector of the loaded tank (for B,
+tank_c (1/(1 + detune)^2 - 1)), where tank_c is that tank's equivalent capacitance. The search in
+benches/detune.spice finds it at each corner from each element's small-signal resonance, taps
+open and tails on, with and without a trial load, for A and for B in turn. Every testbench of the
+pair runs the search before its own analyses. The wake-up testbench cannot, because its
+co-simulated sequencer allows one analysis a session, so it became a command
+(meas/wake.tcl) that runs the search in benches/tank_search.sp and then the wake-up deck with
+the tank capacitances it found.
+
+What failed on the way:
+
+- The small-signal calibration realised 0.925 of the set detune at tt (+0.924 % and -0.925 %
+  for +-1 %, each element alone), under the detune_offset row's 0.95. An oscillating HBT's
+  capacitance averaged over the swing exceeds its small-signal capacitance, so the added load
+  moves the free-running frequency less than the small-signal resonance. The search now takes
+  each equivalent tank 1/0.925 times larger. No corner-dependent correction was needed.
+- The start-up noise source Ina_p carried an AC level of 1 in the netlist for the noise sizing,
+  so it also fed the search's AC runs at A's positive collector. Its AC level is now set only for
+  the two sizing runs.
+- The line-scaled runs first held B off: a vector named scale is the plot's own scale in ngspice,
+  and then the taps were left joined (rtap 1 mohm from the locked runs) while A was held by its
+  10 pF loads. Both are fixed.
+
+Coupling testbench at each corner, extracted core (`signoff sim signoff/tiamesh.toml coupling
+--corner C --samples 0`, 2026-12-20):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| tank_c_a, tank_c_b (fF) | 65.79, 65.81 | 65.13, 65.16 | 66.69, 66.69 |
+| Offset, +1 % and -1 % (%) | +0.9980, -0.9983 | +1.0004, -1.0009 | +0.9957, -0.9959 |
+| offset_ratio | 0.9982 | 1.0006 | 0.9958 |
+| Rtank (ohm) | 185.5 | 175.8 | 194.9 |
+| Loaded Q | 9.14 | 8.29 | 10.18 |
+| (Z0/Rtank)^2 | 0.0262 | 0.0291 | 0.0237 |
+| Zero-detune floor (deg) | 5.3e-6 | 6.2e-6 | 4.2e-6 |
+
+At tt the locked phase differenced over +-1 % is +0.01940 deg against +0.04693 deg from the closed
+form, a ratio of +0.413, with the faster element leading as the closed form has it (half-step
+change 9.3e-5 deg). The line-scaled runs of the same testbench give -0.04190 deg against
++0.04559 deg, a ratio of -0.919, the landed design's figure. The element testbench (`signoff
+sim signoff/tiamesh.toml element --corner tt --samples 0`, 2026-12-20) predicts +0.0234 deg from its linear model of the pair with the network's own join,
+and +0.048 deg with the ideal join. The join no longer adds conductance to one element
+(+-0.00075 mS at +-1 %, against 0.0136 mS with scaled lines). The closed_form row stays under
+its 0.7, and no design change was made for it here.
+
+The coupling testbench at tt took 634 CPU-seconds against 424 for the landed design (the same
+command on a copy of commit 9db21ad, 2026-12-20), for its fourth run alone and the four
+line-scaled runs. At slow_cold and fast_hot it took 194 and 275 s. The search adds 2 s to each
+testbench that did not run one before (harmonic, wake-up).
+
+## The pair testbench read an unsettled window
+
+The pair testbench enabled the tails at 0.17 ns and averaged the swing over 1.5 to 2.7 ns, so a
+start-up could not read later than about 2.5 ns, and a slow creep read as settled. A synthetic
+125 GHz signal that reaches 70 % of its swing in 0.15 ns and the rest with a 4 ns time constant
+(true time to 1 dB 4.06 ns) printed startup_ns 0.625. The design creeps too: after the start-up
+overshoot the swing recovers with a time constant near 1 ns. Runs by hand of the pair testbench's
+deck (landed design, 0.5 % detune, extracted core, 2026-12-20) carried to 8 ns at tt and 10 ns
+at slow_cold and fast_hot gave, for element A:
+
+| Window | tt | slow_cold | fast_hot | Synthetic creep |
+|---|---|---|---|---|
+| Swing over 1.5 to 2.7 ns (V) | 0.6347 | 0.5301 | 0.7366 | |
+| Swing over 3.1 to 3.5 ns (V) | 0.6466 | 0.5450 | 0.7456 | |
+| Swing at 7.5 to 9.5 ns (V) | 0.6535 | 0.5523 | 0.7522 | |
+| Change between halves, 1.5 to 2.7 ns (%) | 1.87 | 2.47 | 1.24 | 3.48 |
+| Change between halves, 2.7 to 3.5 ns (%) | 0.27 | 0.49 | 0.28 | 1.70 |
+| Change between halves, 2.8 to 4.0 ns (%) | 0.35 | 0.59 | 0.22 | 2.35 |
+
+So the swing row read 2 to 4 % low. The pair testbench now ends at 3.5 ns with a final window of
+0.8 ns, and pair.tcl gives no swing_v and no startup_ns when either element's swing changes by
+more than 1 % (0.09 dB) between the window's halves. It prints the change as swing_drift_pct.
+Peak VCE is read from core_en to the end of the run. The synthetic creep gives no value, and a
+settled synthetic start-up still reads (Tcl tests pair-7.2 and pair-7.3).
+
+Pair testbench after the change, tank detune, 0.5 % (`signoff sim signoff/tiamesh.toml pair
+--corner C --at detune=0.005 --samples 0`, 2026-12-20, extracted core):
+
+| Run | Swing (V) | Change between halves (%) | Start-up (ns) | Peak VCE (V) | f0 (GHz) |
+|---|---|---|---|---|---|
+| tt | 0.6444 | 0.32 | 0.728 | 1.420 | 127.49 |
+| slow_cold | 0.5437 | 0.58 | 0.874 | 1.301 | 125.83 |
+| fast_hot | 0.7421 | 0.18 | 0.581 | 1.530 | 129.36 |
+| slow process, 1.4 V, 85 C | 0.4291 | 0.58 | 1.097 | 1.252 | 124.79 |
+| fast process, 1.6 V, -20 C | 0.8326 | 0.23 | 0.528 | 1.536 | 130.01 |
+
+A pair run at tt, 0.5 % detune, took 40.7 CPU-seconds before (2.7 ns) and 56.2 after (3.5 ns,
+with the new search), each the deck that signoff wrote run by hand with ngspice on this machine.
+Ending at 4 ns with a 1.2 ns window took 67.1 s. About 30 pair runs in CI add some 8
+CPU-minutes. Two ways to a cheaper run did not work:
+
+- Stopping the start-up noise at 1.5 ns through ideal switches left 5,540 time points a
+  nanosecond, as before, because the integration error, not the 2 ps noise samples, holds the
+  step near 0.18 ps.
+- ngspice takes an ideal switch as open in AC and .noise, whatever its control voltage and
+  initial state, so the noise sizing through the switches read 4.3e-5 ohm in place of 43 ohm and
+  sized the noise at 9.5 A. The switches were taken out again.
+
+## Bias settling in the macro's sequence
+
+The bias testbench switched the tails on with bias_en, while in the macro core_en follows
+bias_en by at least about 10 ns (two cycles of the 100 MHz gated clock), so the bias settled
+with the tails on from the start. It now runs the macro's sequence with core_en 10 ns after
+bias_en, the shortest delay that the sequencer gives. The tails carry no current before core_en,
+so settle_ns from bias_en is judged on what sets them: vb within 1 % and the tails' base line
+within kT/q ln(1.01) (0.26 mV at 27 C), which moves a tail current by 1 %, both against their
+values at core_en. A bias still moving 0.5 ns before core_en gives no value. core_settle_ns is
+the new figure from core_en, tail currents and vb within 1 % of their values before the
+reference step.
+
+Bias testbench, extracted core and schematic vbias (`signoff sim signoff/tiamesh.toml bias
+--corner C --samples 0`, 2026-12-20):
+
+| Corner | settle_ns | core_settle_ns |
+|---|---|---|
+| tt | 5.56 | 3.40 |
+| slow_cold | 7.34 | 3.85 |
+| fast_hot | 7.47 | 2.92 |
+
+The base line sets settle_ns at tt, and vb moves by only -5.3 mV at core_en, within its 1 %. The
+tails take 3 to 4 ns from core_en to reach 1 % of their final current, which the start-up rows
+already contain. The former definition gave 3.9 to 6.9 ns with the tails on from bias_en. The
+planted decoupling fault (a hundred times the vb cmim) leaves vb moving at core_en at all three
+corners, so settle_ns has no value and the bias_settle row fails (the same command on a patched
+copy, 2026-12-20).
+
+## Line impedance read from the network
+
+Z0 was typed as 30 ohm in the coupling and element post commands and in meas/model.tcl. The
+coupling, element and model testbenches now take it from the network as simulated: the tap
+section's series L is Z0 sin(pi/8)/w0 and each shunt C tan(pi/16)/(w0 Z0), so Z0 follows from
+their ratio, and the deck writes it into network.txt for its script. The coupling testbench's
+lossless copy of the tap section takes the same value.

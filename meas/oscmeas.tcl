@@ -99,6 +99,22 @@ proc oscmeas::ac_rows {path what width} {
     return $rows
 }
 
+# Line impedance of the lumped network as simulated, which a testbench writes into network.txt
+# of its folder as "z0_ohm = Z".
+proc oscmeas::line_impedance {folder} {
+    set path [file join $folder network.txt]
+    if {![file readable $path]} {
+        error "no line impedance file $path"
+    }
+    set handle [open $path]
+    set text [string trim [::read $handle]]
+    close $handle
+    if {![regexp {^z0_ohm = (\S+)$} $text -> z0] || ![string is double -strict $z0] || !($z0 > 0)} {
+        error "no line impedance in $path: \"$text\""
+    }
+    return [expr {double($z0)}]
+}
+
 proc oscmeas::column {waves name} {
     if {![dict exists $waves $name]} {
         error "waveform column $name missing"
@@ -373,6 +389,17 @@ proc oscmeas::startup {time value tEnable swing} {
         error "envelope is not within $settleBand dB of [format %.4g $swing] V at the end of the run"
     }
     return [expr {($settled - $tEnable) * 1e9}]
+}
+
+# Relative change of the fundamental from the first to the second half of [t0, t1].
+proc oscmeas::swing_change {time value t0 t1} {
+    set middle [expr {0.5 * ($t0 + $t1)}]
+    set first [dict get [tone $time $value $t0 $middle] amplitude]
+    set second [dict get [tone $time $value $middle $t1] amplitude]
+    if {!($first > 0.0)} {
+        error "no swing in the first half of the window"
+    }
+    return [expr {$second / $first - 1.0}]
 }
 
 # Elements are {value swing} pairs; the slowest start-up is returned.

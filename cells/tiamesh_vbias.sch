@@ -11,9 +11,9 @@ keeps 83 % of its current with
 0.15 V across at slow_cold} -40 -130 0 0 0.15 0.15 {}
 T {about 500 ohm, 0.3 V
 above Vbe at 600 uA} 260 -130 0 0 0.15 0.15 {}
-T {one core instance at its
-own current, so Vbe tracks
-the core at equal density} 540 -130 0 0 0.15 0.15 {}
+T {one core instance; at 600 uA
+it is 26 % denser than a core
+HBT at 475 uA, about 6 mV more Vbe} 540 -130 0 0 0.15 0.15 {}
 T {12 x 12 um, about 0.2 pF: the
 bases' DC blocks already hold vb
 at RF, and 2 pF took 4 ns to charge} 810 -130 0 0 0.15 0.15 {}

@@ -305,22 +305,26 @@ for x in (-17.5, 17.5):
     rect(M5, x - 0.3, BIAS_Y - 4.0, x + 0.3, 9.0)
 
 # OSCILLATOR ELEMENTS
-# Element A is drawn at u = -x and element B mirrored about the axis.
-Y_EL = 28.0
-Y_CAP = 9.0
-TOP = 36.5
+# Element A is drawn at u = -x and element B mirrored about the axis. Each element's halves
+# sit either side of JOIN_U, where the emitter bar meets the tail riser and the snubber. C3 and
+# R3 sit under the feedback caps, because C3 between C1 and C2 shielded the base nodes from
+# each other and lost 0.6 fF of the differential base load that the base line is sized for.
+Y_EL = 34.0
+Y_CAP = 15.0
+TOP = Y_EL + 8.5
+JOIN_U = 46.0
 CE = SIZES["CE"]["w"]
 CS = SIZES["CS"]["w"]
-CAPS = {"C2": 22.0, "C1": 40.0}                     # inner MIM edge, |x|
-C3_U = 10.0                                         # C3 reaches the VSS spine at 17.5
-Q_U = {"Q4": 25.4, "Q3": 32.6, "Q2": 43.4, "Q1": 50.6}
-R_U = {"R2": 37.0, "R1": 39.0}
-R3_U = 11.0
+CAPS = {"C2": JOIN_U - 16.0, "C1": JOIN_U + 2.0}    # left MIM edge, u
+C3_U = JOIN_U - CS / 2
+C3_Y = Y_CAP - 1.8 - CS
+Q_U = {"Q4": JOIN_U - 12.6, "Q3": JOIN_U - 5.4, "Q2": JOIN_U + 5.4, "Q1": JOIN_U + 12.6}
+R_U = {"R2": JOIN_U - 1.0, "R1": JOIN_U + 1.0}
 for u in CAPS.values():
     pcell("CE", -(u + CE), Y_CAP)
     pcell("CE", u, Y_CAP)
-pcell("CS", -(C3_U + CS), Y_CAP)
-pcell("CS", C3_U, Y_CAP)
+pcell("CS", -(C3_U + CS), C3_Y)
+pcell("CS", C3_U, C3_Y)
 for u in Q_U.values():
     hbt(-u, Y_EL, mirror=True)
     hbt(u, Y_EL)
@@ -328,20 +332,23 @@ rb_length = SIZES["RB"]["l"]
 for u in R_U.values():
     pcell("RB", -u - 0.25, Y_EL - rb_length / 2)
     pcell("RB", u - 0.25, Y_EL - rb_length / 2)
+# R3 stands beside C3.
 rs_length = SIZES["RS"]["l"]
-rs_y = Y_EL + 0.5 - rs_length / 2
-pcell("RS", -R3_U - 1.0, rs_y)
-pcell("RS", R3_U - 1.0, rs_y)
+R3_U = JOIN_U + CS / 2 + 2.0                        # centre of R3
+rs_bottom = C3_Y + 1.0
+rs_top = rs_bottom + rs_length + 0.4
+pcell("RS", -R3_U - 1.0, rs_bottom + 0.2)
+pcell("RS", R3_U - 1.0, rs_bottom + 0.2)
 
-# emitters on a Metal3 bar, down to the tail bus
+# emitters on a Metal3 bar, joined to the tail bus between the halves
 for u in Q_U.values():
     for sign in (-1, 1):
         cuts(1, sign * u, Y_EL - 0.005, 2, 2)
-pair(M3, 2.0, Y_EL - 0.7, Q_U["Q1"] + 0.8, Y_EL + 0.7)
+pair(M3, Q_U["Q4"] - 0.8, Y_EL - 0.7, Q_U["Q1"] + 0.8, Y_EL + 0.7)
 for sign in (-1, 1):
-    stack(sign * 2.3, Y_EL, M3, M4)
-    stack(sign * 2.3, BUS_LOW, M3, M4)
-    vertical(M4, sign * 2.3, BUS_LOW - 0.2, Y_EL + 0.2, 0.6)
+    stack(sign * JOIN_U, Y_EL, M3, M4)
+    stack(sign * JOIN_U, BUS_LOW, M3, M4)
+pair(M4, JOIN_U - 0.3, BUS_LOW - 0.2, JOIN_U + 0.3, Y_EL + 0.2)
 
 # bases to the cap bottom plates
 COLLECTOR_U = {"p": (Q_U["Q2"] + Q_U["Q1"]) / 2, "n": (Q_U["Q4"] + Q_U["Q3"]) / 2}
@@ -373,14 +380,18 @@ for u in R_U.values():
     pair(M3, u - 0.25, rb_top, u + 0.25, VB_Y)
 rect(M3, -R_U["R1"] - 0.25, VB_Y - 0.25, R_U["R1"] + 0.25, VB_Y + 0.25)
 
-# snubber from the emitter bar to the top plate of C3
-rs_top = rs_y + rs_length + 0.2
-rs_bottom = rs_y - 0.2
+# snubber from the join to the top plate of C3, whose bottom plate goes down to the switch taps
+# R3's foot is jogged up on Metal1 beside it, because a via stack there would land on the tail buses.
+snub_u, snub_y = R3_U + 1.4, BUS_HIGH + 1.3
 for sign in (-1, 1):
-    stack(sign * R3_U, rs_top, M1, M3, 2, 1)
-    stack(sign * R3_U, rs_bottom, M1, TM1)
-pair(M3, R3_U - 0.3, Y_EL, R3_U + 0.3, rs_top)
-pair(TM1, R3_U - 1.1, Y_CAP + CS - 1.0, R3_U + 1.1, rs_bottom + 0.9)
+    stack(sign * R3_U, rs_top, M1, M4)
+    stack(sign * snub_u, snub_y, M1, TM1)
+    stack(sign * (JOIN_U - 2.0), SWITCH_Y - 0.95, M1, M5)
+pair(M1, R3_U, rs_bottom - 0.2, snub_u + 0.2, rs_bottom + 0.2)
+pair(M1, snub_u - 0.2, rs_bottom - 0.2, snub_u + 0.2, snub_y)
+pair(M4, JOIN_U, rs_top - 0.2, R3_U + 0.2, rs_top + 0.2)
+pair(TM1, C3_U + CS - 1.5, snub_y - 0.82, snub_u + 0.82, snub_y + 0.82)
+pair(M5, JOIN_U - 2.3, SWITCH_Y - 0.95, JOIN_U - 1.7, C3_Y)
 
 # feedback plates up to the network edge
 pair(TM1, CAPS["C1"] + CE - 2.07, Y_CAP + CE - 1.0, CAPS["C1"] + CE - 0.07, TOP)

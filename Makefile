@@ -22,10 +22,10 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 # The core is SPICE over its leaves, so its netlist carries the leaves with it.
-build/cells/tiamesh_core.spice: cells/tiamesh_core.spice build/cells/tiamesh_osc.spice build/cells/tiamesh_mirror.spice
-	cat build/cells/tiamesh_osc.spice build/cells/tiamesh_mirror.spice cells/tiamesh_core.spice > $@
+build/cells/tiamesh_core.spice: cells/tiamesh_core.spice $(LEAVES:%=build/cells/%.spice)
+	cat $(LEAVES:%=build/cells/%.spice) cells/tiamesh_core.spice > $@
 
-cells: build/cells/tiamesh_core.spice build/cells/tiamesh_vbias.spice
+cells: build/cells/tiamesh_core.spice
 
 # LAYOUT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -30,7 +30,6 @@ xref_sink iref ref_diode 0 0 sg13_lv_nmos w=10u l=1u ng=2
 * MACRO
 xdut vccd 0 iref bias_en bias_en_n core_en vb pgate
 + col_a col_a col_a col_a col_b col_b col_b col_b tiamesh_core
-xvbias vccd 0 pgate vb tiamesh_vbias
 
 * COLLECTOR FEED
 * The network's DC path, about 7 ohm. The sense sources give each element's collector current,

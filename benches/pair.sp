@@ -18,7 +18,7 @@ xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
 * reach the extracted core.
 xdut vcc 0 iref bias_en bias_en_n core_en vb pgate ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n
 + tiamesh_core
-xperiphery vcc 0 pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
+xperiphery vcc 0 ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
 + detune={detune} rtap={rtap} k_detune={k_detune}
 .include $ROOT/benches/detune.spice
 

@@ -1,13 +1,12 @@
-* tiamesh_pair: the core, the base-bias generator and the lumped network
+* tiamesh_pair: the core and the lumped network
 
 .include $ROOT/cells/tiamesh_network.spice
 
 * EVERYTHING AROUND THE CORE
 * Kept apart so that a testbench can place the drawn core at its own top level, where probes
 * inside the core reach its extracted netlist.
-.subckt tiamesh_periphery VCC VSS pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n
+.subckt tiamesh_periphery VCC VSS ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n
 + detune=0.005 k_detune=0.88 rtap=1m noise_sigma=0 noise_delay=1
-xvbias VCC VSS pgate vb tiamesh_vbias
 xnet ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm VSS tap_p tap_n tiamesh_network detune={detune}
 + k_detune={k_detune} rtap={rtap} noise_sigma={noise_sigma} noise_delay={noise_delay}
 
@@ -20,6 +19,6 @@ xfeed VCC cm VSS rsil w=10u l=22u
 + detune=0.005 k_detune=0.88 rtap=1m noise_sigma=0 noise_delay=1
 xcore VCC VSS IREF bias_en bias_en_n core_en vb pgate ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n
 + tiamesh_core
-xperiphery VCC VSS pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
+xperiphery VCC VSS ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
 + detune={detune} k_detune={k_detune} rtap={rtap} noise_sigma={noise_sigma} noise_delay={noise_delay}
 .ends tiamesh_pair

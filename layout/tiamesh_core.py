@@ -25,6 +25,9 @@ SIZES = {
     "CS": dict(kind="cmim", w=8.0, l=8.0),            # C3 of each element
     "CC": dict(kind="cmim", w=26.0, l=26.0),
     "CKICK": dict(kind="cmim", w=10.0, l=10.0),
+    "MV": dict(kind="pmos", w=240.0, l=0.3, ng=24),
+    "RR": dict(kind="rppd", w=2.0, l=3.6),
+    "CD": dict(kind="cmim", w=12.0, l=12.0),
 }
 
 # Tail row from left to right, QR on the axis and a dummy at each end.
@@ -396,6 +399,54 @@ pair(M5, JOIN_U - 2.3, SWITCH_Y - 0.95, JOIN_U - 1.7, C3_Y)
 # feedback plates up to the network edge
 pair(TM1, CAPS["C1"] + CE - 2.07, Y_CAP + CE - 1.0, CAPS["C1"] + CE - 0.07, TOP)
 pair(TM1, CAPS["C2"] + CE - 2.07, Y_CAP + CE - 1.0, CAPS["C2"] + CE - 0.07, TOP)
+
+# BASE-BIAS GENERATOR
+# On the axis under the vb bar: QREP and RR on A's side, CD, then MV on B's side. The axis
+# below it, down to the tail buses, is kept free (design notes, section Room on the axis).
+CDW, CDL = SIZES["CD"]["w"], SIZES["CD"]["l"]
+cd_x, cd_y = -11.0, VB_Y - 1.75 - CDL
+mv = Mos("MV", 5.0, VB_Y - 11.6)
+pcell("CD", cd_x, cd_y)
+QREP_X, QREP_Y = -16.0, VB_Y - 7.75
+hbt(QREP_X, QREP_Y)
+rr_x, rr_y = -22.4, QREP_Y - 0.89
+pcell("RR", rr_x, rr_y)
+
+# MV: VCC at the sources and well, pgate on the gate, vb at the drains
+rect(NWELL, mv.x0 - 0.31, mv.y0 - 1.71, mv.x0 + mv.width + 0.31, mv.y0 + mv.height + 0.31)
+tap_row(mv.x0, mv.x0 + mv.width, mv.y0, well=True)
+mv.tap_bar(mv.sources())
+mv_drain_y = mv.y0 + mv.height / 2
+mv.bar(mv.drains(), mv_drain_y)
+for x in (mv.x0 + mv.width * 0.25, mv.x0 + mv.width * 0.75):
+    stack(x, mv_drain_y, M2, M3)
+    vertical(M3, x, mv_drain_y, VB_Y, 0.6)
+
+# pgate and VCC up from the bias rows
+PGATE_X, VCC_X = 4.6, 9.0
+rect(M1, PGATE_X - 0.2, mv.gate_y - 0.13, mv.x0, mv.gate_y + 0.13)
+stack(PGATE_X, mv.gate_y, M1, M4)
+vertical(M4, PGATE_X, LINE["pgate"], mv.gate_y)
+stack(PGATE_X, LINE["pgate"], M3, M4)
+stack(VCC_X, mv.y0 - 0.95, M1, M5)
+stack(VCC_X, BIAS_Y - 0.95, M4, M5)
+vertical(M5, VCC_X, BIAS_Y - 0.95, mv.y0 - 0.95, 0.6)
+
+# CD: top plate up to the vb bar, bottom plate on VSS with QREP's emitter
+rect(TM1, cd_x + CDW / 2 - 1.1, cd_y + CDL - 1.0, cd_x + CDW / 2 + 1.1, VB_Y)
+stack(cd_x + CDW / 2, VB_Y, M3, TM1)
+stack(QREP_X, QREP_Y, M2, M5)
+rect(M5, -17.8, QREP_Y - 0.3, cd_x, QREP_Y + 0.3)
+rect(M5, -17.8, 9.0, -17.2, QREP_Y + 0.3)
+
+# QREP as a diode, RR from vb down to it
+strap = QREP_X - 1.6
+vertical(M1, strap, QREP_Y - 1.26, QREP_Y + 1.25)
+rect(M1, strap, QREP_Y + 1.01, QREP_X, QREP_Y + 1.25)
+rect(M1, rr_x + 0.02, QREP_Y - 1.26, QREP_X, QREP_Y - 1.02)
+rr_top = rr_y + SIZES["RR"]["l"] + 0.25
+stack(rr_x + 1.0, rr_top, M1, M3)
+vertical(M3, rr_x + 1.0, rr_top, VB_Y, 0.6)
 
 # BIAS MIRROR
 mr = Mos("MR", -mos_width("MR") / 2, BIAS_Y)

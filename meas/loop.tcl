@@ -261,7 +261,6 @@ xref_sink iref ref_diode 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
 xdut vcc 0 iref bias_en bias_en_n core_en vb pgate
 + col_a col_a col_a col_a col_b col_b col_b col_b tiamesh_core
-xvbias vcc 0 pgate vb tiamesh_vbias
 
 vsense_a col_common col_a 0
 vsense_b col_common col_b 0

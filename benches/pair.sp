@@ -22,6 +22,10 @@ xperiphery vcc 0 ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_
 + detune={detune} rtap={rtap} k_detune={k_detune}
 .include $ROOT/benches/detune.spice
 
+* With the tails off, one mismatch sample of the drawn core found no operating point at all, and
+* another netlist settled with vb at 0.49 V, so the solver starts vb near its working level.
+.nodeset v(vb)=1.17
+
 * START-UP NOISE
 .include $ROOT/benches/startup_noise.spice
 

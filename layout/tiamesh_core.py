@@ -335,7 +335,7 @@ rb_length = SIZES["RB"]["l"]
 for u in R_U.values():
     pcell("RB", -u - 0.25, Y_EL - rb_length / 2)
     pcell("RB", u - 0.25, Y_EL - rb_length / 2)
-# R3 stands beside C3.
+# R3 beside C3
 rs_length = SIZES["RS"]["l"]
 R3_U = JOIN_U + CS / 2 + 2.0                        # centre of R3
 rs_bottom = C3_Y + 1.0

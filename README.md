@@ -20,7 +20,7 @@ leaves a small phase error.
           [tiamesh_vbias] --VB------+   [tiamesh_network: lines, taps, common node]   [tiamesh_seq]
                                                  |                                    |  |  |
                                               rsil feed                      bias_en core_en READY
-   tiamesh_core = osc A + osc B + mirror (drawn block)                 kit buffers to the analog enables
+   tiamesh_core = osc A + osc B + mirror + vbias (drawn block)         kit buffers to the analog enables
 ```
 
 ## Pins

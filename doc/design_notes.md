@@ -530,3 +530,116 @@ on the waveforms of the last of those runs cut short:
 
 The CI run on a clean clone of commit 6496879 then took 1,067 s and 91.8 CPU-minutes, with every
 figure of the pair, model, wake, kick, bias, loop, pd, logic and flow testbenches as before.
+
+## Base-bias generator drawn on the axis
+
+tiamesh_vbias is now drawn in the core by the same script, on the coupling axis just under the
+vb bar: RR and QREP on element A's side, CD (12 x 12 um) across the axis, and MV (24 fingers of
+10 um) on element B's side. pgate comes up from the bias rows on a Metal4 lane at x = 4.6 um and
+VCC on a Metal5 lane at x = 9.0 um, and QREP's emitter and CD's bottom plate meet the VSS spine at
+x = -17.5 um. tiamesh_pair's periphery no longer holds the generator, and the testbenches reach
+it through the core. To make room, the elements moved up by 6 um and out by 8 um, and the core
+is 136.66 x 102.85 um (it was 136.66 x 96.85 um).
+
+With the generator drawn, the rows of `signoff/tiamesh.toml` still read "met on the schematic"
+(`signoff sim signoff/tiamesh.toml pair --corner tt`, 2026-12-20), because the kit cells of the
+enable drivers and the sequencer had no layout key. They are now listed in its [library] with
+capacitance extraction, and the rows read met.
+
+The planted decoupling fault (CD entered as 120 x 120 um in the generator's schematic) was caught
+by bias_settle while the generator stayed a schematic. The testbenches now simulate the drawn
+CD, which the slip does not reach, and a 120 um cap cannot be drawn in the core without
+shorting other plates, so the fault moved to `signoff/tiamesh_core.toml`, where LVS catches it.
+bias_settle has no planted fault of its own now.
+
+A whole `signoff run signoff/tiamesh.toml -j 2` on this core (2026-12-20, 53 minutes) met every
+row it met before except phase_mismatch, whose sample 8 gave no value (section Layout failures
+while drawing the generator and the join).
+The three pending rows stay missed (closed_form -0.903, swing_hot 0.424 V, function_hot
+0.433 V), both faults were caught, and every row reads met rather than met on the schematic.
+The zero-detune floor is 1.2e-7 deg at tt and peak VCE 1.548 V at fast process, 1.6 V, -20 C.
+The run has not been repeated since the fix to phase_mismatch.
+
+## Emitter bar between the halves
+
+Each element's four core emitters sat on one Metal3 bar, 1.4 um wide, from u = 2.0 to 51.4 um,
+with the tail riser at u = 2.3 um and the snubber at u = 11 um. The n half (Q4 and Q3 at 25.4
+and 32.6 um) and the p half (Q2 and Q1 at 43.4 and 50.6 um) were 18 um apart, and the tail and
+snubber 27 um from the n half. Capacitance-only extraction puts all of it on one node. The bar
+now spans the four HBTs only, and the tail riser and the snubber meet it at JOIN_U, midway
+between the halves. The halves are still 18 um apart, because R1 and R2 sit between them.
+
+We estimated the bar by hand with the kit's typical Metal3 sheet resistance of 88 mohm/sq and
+thickness of 0.49 um (the kit's parasitic technology file, sg13g2_typ.itf; Magic's extraction
+file gives 73 to 103 mohm/sq at the best and worst corners) and the partial self-inductance of a
+straight strip, L = 0.2 l (ln(2l/(w + t)) + 0.5) nH with l in mm, about 0.7 pH/um here:
+
+| Segment | Length (um) | R (ohm) | L (pH) |
+|---|---|---|---|
+| n half to p half | 18 | 1.13 | 12.5 |
+| former tail and snubber to n half | 26.7 | 1.68 | 20.6 |
+| new join to either half | 9 | 0.57 | 5.0 |
+
+At 125 GHz, 12.5 pH is 9.8 ohm, so the bar acts mostly as an inductance. At DC the p half's
+1.14 mA through 1.13 ohm left its Vbe 1.3 mV below the n half's in the former layout.
+
+The effect was run on copies of an extracted pair netlist at tt and 0.5 % detune, with the
+emitter node split by the R and L above. The copies are the run folders' run.sp and cells.spice
+of `signoff sim signoff/tiamesh.toml pair --corner tt --samples 0` (former layout) and of the
+same command with `--at temp=27 --at vdd=1.5 --at detune=0.005` (new layout), run with ngspice
+and meas/pair.tcl (extracted layout with hand-added R and L, 2026-12-20):
+
+| Netlist | f0 (GHz) | Swing (V) | Phase (deg) |
+|---|---|---|---|
+| former layout, one emitter node as extracted | 128.13 | 0.6330 | 0.0236 |
+| former layout, halves split by 1.13 ohm and 12.5 pH | 127.76 | 0.6059 | 0.0256 |
+| former layout, also 1.68 ohm and 20.6 pH from tail and snubber to the n half | 127.15 | 0.5401 | 0.0243 |
+| new layout, one emitter node as extracted | 127.93 | 0.6396 | 0.0219 |
+| new layout, each half 0.57 ohm and 5.0 pH from the join | 127.61 | 0.6195 | 0.0244 |
+
+Most of the loss came from the inductance between the tail and snubber and the emitters, which
+the join removes: the former bar would have cost 15 % of the swing. What remains is the path
+between the halves, which costs 3 % of the swing (20 mV) and 0.3 GHz at tt in the new layout.
+The swing rows are judged on the capacitance-only extraction, which sees none of this, so the
+slow corners keep less margin than their figures show (0.534 V at slow_cold).
+
+## Room on the axis
+
+The axis between the elements, from the tail buses (y = 7.6 um) up to the generator
+(y = 24.3 um) and for |x| up to 29 um, is kept free for an amplitude control of about ten
+sg13_lv devices, five minimum npn13G2, a few rppd and two small cmim: about 58 x 16.7 um. Only the
+VSS spine (Metal5, x = -17.5 um), the VCC lane (Metal5, x = 9.0 um) and the pgate lane (Metal4,
+x = 4.6 um) cross it, and the tail buses, ea and eb, run along its lower edge.
+
+A small npn13G2 follower for each collector pin (ca_n, ca_p, cb_n, cb_p) fits in a 7.2 um slot
+directly above the core HBT 3.6 um axis-side of the pin's Metal2 riser (above Q4 for the n pin,
+above Q2 for the p pin), once the top edge is raised by about 3.5 um, to y = 46 um. The slots
+are clear of the feedback TopMetal1 risers and of R1 and R2, and each follower's base
+is within 1 um of its collector riser.
+
+## Layout failures while drawing the generator and the join
+
+- TopMetal1 width (TM1.a, 1.64 um) at the snubber. A TopMetal1 strap that left C3's top plate
+  partway up its side made a corner 1.54 um from the plate's edge. The strap now starts at the
+  foot of the plate.
+- LVS: each element's snubber was joined to the other element's tail bus. The via stack at R3's
+  foot, which sat over the tail buses, put a Metal3 pad on BUS_HIGH. The foot now goes up on
+  Metal1 beside R3 to a stack at y = 8.0 um, clear of the buses.
+- Swing lost to the base nodes. With C3 and R3 between C1 and C2, the swing at tt fell from
+  0.633 V to 0.614 V and 0.609 V in two arrangements, and at slow_cold to 0.515 V
+  (`signoff run signoff/tiamesh_core.toml`). C3's grounded plate between the feedback caps
+  shielded the two base nodes from each other (0.30 fF between bp and bn fell to 0.01 fF), so
+  each base lost about 0.6 fF of differential load, and the base line is sized for the drawn
+  base node. Adding 0.3 fF between the bases in a
+  copy of the extracted netlist brought back 11 mV. C1 and C2 keep their former spacing now,
+  and C3 and R3 sit under them, over the tail buses. The swing is 0.640 V at tt and 0.534 V at
+  slow_cold.
+- Mismatch sample 8 at tt had no operating point (`signoff run signoff/tiamesh.toml`, pair
+  testbench, phase_mismatch). The failing one was the noise-sizing operating point with the
+  tails off, and the same deck with the former netlist settled with vb at 0.49 V instead of
+  1.17 V. The pair testbench now gives vb a nodeset of 1.17 V, and the ten samples run (worst
+  0.218 deg, `signoff sim signoff/tiamesh.toml pair --corner tt --samples 10`). The nominal
+  figures did not move.
+- A and B unequal. With MV 0.7 um from element B's C2 plate, B's bn carried 0.1 fF more than
+  A's. With the elements moved out the generator is about 7 um from both, and the base nodes
+  extract alike (7.17 and 7.31 fF in both elements).

@@ -18,9 +18,13 @@ xdrive bias_src core_src bias_en bias_en_n core_en vcc 0 bench_enable_drive
 * reach the extracted core.
 xdut vcc 0 iref bias_en bias_en_n core_en vb pgate ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n
 + tiamesh_core
-xperiphery vcc 0 pgate vb ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
+xperiphery vcc 0 ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_periphery
 + detune={detune} rtap={rtap} tank_c_a={tank_c_a} tank_c_b={tank_c_b}
 .include $ROOT/benches/detune.spice
+
+* With the tails off, one mismatch sample of the drawn core found no operating point at all, and
+* another netlist settled with vb at 0.49 V, so the solver starts vb near its working level.
+.nodeset v(vb)=1.17
 
 * START-UP NOISE
 .include $ROOT/benches/startup_noise.spice

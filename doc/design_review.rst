@@ -436,6 +436,94 @@ Cases found while building
        CPU-minutes.
      - the CI run's own time (README)
 
+Review of the drawn design
+--------------------------
+
+The design with the drawn core, the model, the sequencer flow and the datasheet was read against
+its netlists, layout script, testbenches and a clean CI run, with runs outside the project on
+copies of it. D1 is open: the amplitude control that it asks for is reviewed below and not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - With a fixed tail current the swing falls under 0.5 V wherever the HBTs are slow and hot
+       (0.423 V at ss, 1.4 V, 85 C), while peak VCE at ff, 1.6 V, -20 C reaches 1.571 V over
+       10 seeds. No fixed current serves both ends.
+     - serious
+     - Open. The swing follows the tail current in proportion, and the swing per current differs
+       by two between the ends (design notes, What limits the swing at slow process, 85 C).
+       Three plans for a shared amplitude control were reviewed (below) and none is built.
+     - rows swing_hot and function_hot, make crossings, make swing-mismatch, make vce-mismatch
+   * - D2
+     - The detune scaled all of B's lines, feedback lines and stub included, so it detuned B's
+       element and not its tank, which the closed form does not contain. Both gave a locked
+       phase of the opposite sign (ratio -0.919 at tt).
+     - serious
+     - The detune loads one tank at its collectors with a capacitance (A's for a positive
+       detune, B's for a negative one), calibrated at each corner by a resonance search of each
+       element in turn, with the small-signal shift taken as 0.925 of the free-running one.
+       Each element is run alone at both signs. The former line-scaled ratio is printed beside
+       the row as line_scaled_ratio. The closed-form ratio is +0.413 at tt, still under 0.7.
+     - ``coupling`` closed_form_ratio (row closed_form), offset_ratio (row detune_offset),
+       line_scaled_ratio
+   * - D3
+     - The pair testbench's swing window ended at 2.7 ns, 2.5 ns after core_en, so the start-up
+       row could not fail, and a slow creep read as settled. The swing read 2 to 4 % under its
+       settled value.
+     - serious
+     - The run ends at 3.5 ns with a 0.8 ns window, and swing_v and startup_ns have no value
+       when either swing changes by more than 1 % between the window's halves. Peak VCE is read
+       over the whole run.
+     - ``pair`` swing_drift_pct, swing_v, startup_ns (rows swing, startup), Tcl tests pair-7.1 to
+       pair-7.3, drivers-1.1b
+   * - D4
+     - Each element's four emitters sat on one Metal3 bar with the tail and snubber at the n
+       end, about 1.7 ohm and 21 pH from the far half, which capacitance-only extraction does
+       not see.
+     - serious
+     - The emitters join midway between the halves, with the tail riser and the snubber there.
+       A hand split of the extracted node at tt gives 0.620 V of swing against 0.633 V unsplit
+       for the new join, and 0.540 V for the former bar (design notes, Emitter bar between the
+       halves).
+     - hand runs of the pair testbench, recorded in the design notes
+   * - D5
+     - A pending reason quoted a peak VCE at MR 100 um that no run records.
+     - minor
+     - Every figure and attempt in signoff/pending names the run that made it.
+     - signoff/pending
+   * - D6
+     - The bias testbench switched the tails on with bias_en, a sequence that the macro never
+       makes, and nothing measured the tails' settling after core_en.
+     - serious
+     - core_en follows bias_en by 10 ns, the sequencer's shortest delay. settle_ns is the bias's
+       settling before core_en (vb within 1 %, the tails' base line within kT/q ln(1.01)), and
+       core_settle_ns the tails' settling after core_en.
+     - ``bias`` settle_ns (row bias_settle), core_settle_ns, fault circuit_large_decoupling
+   * - D7
+     - Every row read met on the schematic, because tiamesh_vbias (and the kit cells of the
+       testbenches) had no layout, although the core in those runs was extracted.
+     - serious
+     - tiamesh_vbias is drawn inside tiamesh_core on the coupling axis, and the kit cells are
+       simulated from the kit's own layouts, extracted. The decoupling slip now lies in a drawn
+       block, where the schematic no longer reaches the testbenches, so LVS catches it and
+       bias_settle has no planted fault of its own.
+     - ``signoff/tiamesh_core.toml`` (DRC, LVS, faults), every row of signoff/tiamesh.toml
+   * - D8
+     - The wake and harmonic testbenches kept the default detune correction at every corner,
+       and Z0 was typed in three scripts.
+     - minor
+     - Every testbench of the pair runs the detune search, the wake-up through a deck of its
+       own. Z0 is read from the network's tap section as simulated.
+     - ``wake``, ``harmonic`` (their printed tank_c_a and tank_c_b), Tcl tests coupling-3.10,
+       coupling-3.11, element-2.8 to element-2.10
+
 Review of the amplitude control
 -------------------------------
 
@@ -542,59 +630,3 @@ crossings stay in signoff/pending.
      - minor
      - Maximum 1.29 times, steering tail 138 uA.
      - none, not built
-
-
-Review of the drawn design
---------------------------
-
-The design with the drawn core, the model, the sequencer flow and the datasheet was read against
-its netlists, layout script, testbenches and a clean CI run, with runs outside the project on
-copies of it. Rows D2, D3, D6 and D8 are below, and D1, D4, D5 and D7 are still open.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 30 22
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Covered by
-   * - D2
-     - The detune scaled all of B's lines, feedback lines and stub included, so it detuned B's
-       element and not its tank, which the closed form does not contain. Both gave a locked
-       phase of the opposite sign (ratio -0.919 at tt).
-     - serious
-     - The detune loads one tank at its collectors with a capacitance (A's for a positive
-       detune, B's for a negative one), calibrated at each corner by a resonance search of each
-       element in turn, with the small-signal shift taken as 0.925 of the free-running one.
-       Each element is run alone at both signs. The former line-scaled ratio is printed beside
-       the row as line_scaled_ratio. The closed-form ratio is +0.413 at tt, still under 0.7.
-     - ``coupling`` closed_form_ratio (row closed_form), offset_ratio (row detune_offset),
-       line_scaled_ratio
-   * - D3
-     - The pair testbench's swing window ended at 2.7 ns, 2.5 ns after core_en, so the start-up
-       row could not fail, and a slow creep read as settled. The swing read 2 to 4 % under its
-       settled value.
-     - serious
-     - The run ends at 3.5 ns with a 0.8 ns window, and swing_v and startup_ns have no value
-       when either swing changes by more than 1 % between the window's halves. Peak VCE is read
-       over the whole run.
-     - ``pair`` swing_drift_pct, swing_v, startup_ns (rows swing, startup), Tcl tests pair-7.1 to
-       pair-7.3, drivers-1.1b
-   * - D6
-     - The bias testbench switched the tails on with bias_en, a sequence that the macro never
-       makes, and nothing measured the tails' settling after core_en.
-     - serious
-     - core_en follows bias_en by 10 ns, the sequencer's shortest delay. settle_ns is the bias's
-       settling before core_en (vb within 1 %, the tails' base line within kT/q ln(1.01)), and
-       core_settle_ns the tails' settling after core_en.
-     - ``bias`` settle_ns (row bias_settle), core_settle_ns, fault circuit_large_decoupling
-   * - D8
-     - The wake and harmonic testbenches kept the default detune correction at every corner,
-       and Z0 was typed in three scripts.
-     - minor
-     - Every testbench of the pair runs the detune search, the wake-up through a deck of its
-       own. Z0 is read from the network's tap section as simulated.
-     - ``wake``, ``harmonic`` (their printed tank_c_a and tank_c_b), Tcl tests coupling-3.10,
-       coupling-3.11, element-2.8 to element-2.10

@@ -889,3 +889,32 @@ is within 1 um of its collector riser.
 - A and B unequal. With MV 0.7 um from element B's C2 plate, B's bn carried 0.1 fF more than
   A's. With the elements moved out the generator is about 7 um from both, and the base nodes
   extract alike (7.17 and 7.31 fF in both elements).
+
+## Closed form on the tank detune: three attempts
+
+With one tank loaded at its collectors the locked phase has the closed form's sign, and the
+ratio at tt is +0.413 (coupling testbench, extracted core, `signoff sim signoff/tiamesh.toml
+coupling --corner tt --samples 0`, 2026-12-20: +0.0194 deg measured against +0.0469 deg
+predicted, Rtank 185.5 ohm, Q 9.14). The element testbench's linear pair model gives +0.0234 deg
+with the network's own join and +0.048 deg with the ideal join of the closed form, two stubs of
+Z0 tan(pi/8), so most of the shortfall is the join of the lossy lumped lines, not the element.
+
+Each attempt was predicted first with the element testbench (`signoff sim signoff/tiamesh.toml
+element --corner tt`, its deck run by hand with one network parameter changed) and then run in
+a hand copy of the coupling testbench's deck of the run above with the same change. The
+prediction column is the linear model's phase with the network's join over its phase with the
+ideal join, which stood at 0.487 for a measured 0.413 as drawn.
+
+| Attempt | Change in the network | Predicted | f0 (GHz) | Rtank (ohm), Q | Measured ratio |
+|---|---|---|---|---|---|
+| as drawn | base line 38 deg, lines beyond the tap 24 deg, Z0 30 ohm | 0.487 | 128.0 | 185.5, 9.14 | 0.413 |
+| 1 | lines beyond the tap 21 deg | 0.589 | 135.6 | 226.0, 11.15 | 0.436 |
+| 2 | Z0 35 ohm | 0.546 | 128.8 | 204.1, 9.29 | 0.467 |
+| 3 | lines beyond the tap 21 deg, base line 34 deg | | | 205.5, 11.93 | 0.434 |
+
+Other predictions on the way (element testbench only): lines beyond the tap at 22.5 and 26 deg
+gave 0.546 and 0.479, the base line at 34 and 42 deg gave 0.527 and 0.434. No change of the
+element's feedback or of the lines moved the measured ratio by more than 0.05, because the
+closed form's own prediction grows with the loaded Q and Rtank that each change raises. A ratio
+of 0.7 would need the join to act as the closed form's lossless stubs, which the stated Q of 10
+of the lumped lines does not allow, so the row stays open with its best figure, 0.467.

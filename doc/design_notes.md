@@ -903,14 +903,15 @@ Each attempt was predicted first with the element testbench (`signoff sim signof
 element --corner tt`, its deck run by hand with one network parameter changed) and then run in
 a hand copy of the coupling testbench's deck of the run above with the same change. The
 prediction column is the linear model's phase with the network's join over its phase with the
-ideal join, which stood at 0.487 for a measured 0.413 as drawn.
+ideal join, which stood at 0.487 for a measured 0.413 as drawn. Attempt 3 combines two changes
+that were each predicted alone (0.589 and 0.527).
 
 | Attempt | Change in the network | Predicted | f0 (GHz) | Rtank (ohm), Q | Measured ratio |
 |---|---|---|---|---|---|
 | as drawn | base line 38 deg, lines beyond the tap 24 deg, Z0 30 ohm | 0.487 | 128.0 | 185.5, 9.14 | 0.413 |
 | 1 | lines beyond the tap 21 deg | 0.589 | 135.6 | 226.0, 11.15 | 0.436 |
 | 2 | Z0 35 ohm | 0.546 | 128.8 | 204.1, 9.29 | 0.467 |
-| 3 | lines beyond the tap 21 deg, base line 34 deg | | | 205.5, 11.93 | 0.434 |
+| 3 | lines beyond the tap 21 deg, base line 34 deg | 0.589, 0.527 alone | | 205.5, 11.93 | 0.434 |
 
 Other predictions on the way (element testbench only): lines beyond the tap at 22.5 and 26 deg
 gave 0.546 and 0.479, the base line at 34 and 42 deg gave 0.527 and 0.434. No change of the

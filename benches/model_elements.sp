@@ -106,13 +106,15 @@ if elements_set > 0
   wrdata alone_a.dat vd core_en vca ica
 
   * element B alone, with the injection steps
+  * At 0.25 ps the run stopped on a step too small near 2.9 ns at fast_hot, at a tail HBT of the
+  * held element; 0.2 ps runs through.
   alterparam quiet_b=1a
   alterparam quiet_a=10p
   alterparam gstep=50u
   alterparam cstep=1
   reset
   save v(cb_p) v(cb_n) v(ca_p) v(ca_n) v(core_en) v(inject_g) v(inject_c)
-  tran 0.25p 3n 0 0.25p
+  tran 0.2p 3n 0 0.2p
   let vd = v(cb_p)-v(cb_n)
   let vhold = v(ca_p)-v(ca_n)
   let core_en = v(core_en)

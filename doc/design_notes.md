@@ -919,3 +919,13 @@ element's feedback or of the lines moved the measured ratio by more than 0.05, b
 closed form's own prediction grows with the loaded Q and Rtank that each change raises. A ratio
 of 0.7 would need the join to act as the closed form's lossless stubs, which the stated Q of 10
 of the lumped lines does not allow, so the row stays open with its best figure, 0.467.
+
+## Model testbench stopped at fast_hot
+
+With the emitter join and the drawn generator, the model testbench's run of element B alone
+with the injection steps stopped at fast_hot on a step too small at 2.90 ns, at a tail HBT of
+the held element A, so ready_ns had no value there and the crossed-taps fault could not be
+judged (signoff run of commit dabd253, 2026-12-20). The same deck ran through at 0.2 ps and with
+Gear at 0.25 ps. The run now takes 0.2 ps. At tt the model's phase ratio moved from 0.772 to
+0.827 with it (`signoff sim signoff/tiamesh.toml model --corner tt`), and ready_ns is 29.9 ns at
+fast_hot.

@@ -43,42 +43,49 @@ within a gate delay.
 
 Every figure, with its corners, its source (the real-number model, the schematic or the
 capacitance-extracted layout) and the run that made it, is in the [datasheet](doc/datasheet.md),
-with the wake-up, the locked phase against detune, f0 and swing against temperature, and the
-layout. In short, from `.ci/run` on a clean clone of commit 6496879 (2026-12-20):
+with the wake-up, the locked phase against detune, f0 and swing against temperature, the crossed
+corners, and the layout. In short, from `.ci/run` on a clean clone of commit CICOMMIT
+(2026-12-20):
 
-- `signoff run signoff/tiamesh.toml` ends SIGNOFF OPEN. 32 of its 35 rows are met on the
-  extracted core. The three that are not stand in signoff/pending with their figures: the
-  locked phase over the closed form (-0.919 against 0.7 to 1.3) and the swing at slow process,
-  1.4 V, 85 C (0.423 V in the pair, 0.430 V at READY, against 0.5 V). Its three planted faults
-  are caught: a decoupling capacitor a hundred times too large (bias_settle), element B's taps
-  crossed (model_ready) and a one-stage PD release synchroniser (sequencer_icarus).
+- `signoff run signoff/tiamesh.toml` ends SIGNOFF OPEN. CIROWS of its 35 rows are met, every one on
+  extracted layouts: the drawn core now holds the base-bias generator, and the kit's logic cells
+  are extracted from their own layouts. The rows that are not met stand in signoff/pending with
+  their figures: the locked phase over the closed form (+0.415 against 0.7 to 1.3, now with the
+  closed form's sign, on a detune that loads one tank) and the swing at slow process, 1.4 V,
+  85 C (0.430 V in the pair, 0.437 V at READY, against 0.5 V). Its two planted faults are caught:
+  element B's taps crossed (model_ready) and a one-stage PD release synchroniser
+  (sequencer_icarus).
 - `signoff run signoff/tiamesh_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match,
-  capacitance-only extraction, the swing of the core alone (0.529 V at slow_cold) and the
-  planted layout fault caught by LVS.
-- At the three corners the pair runs at 126.5 to 130.0 GHz with 0.529 to 0.735 V of swing, a
-  locked phase of at most 0.025 deg at 0.5 % detune (0.185 deg over ten mismatch seeds), peak
-  VCE of at most 1.540 V at 1.6 V, 7.46 mW at tt and 4.56 uA in power-down at fast_hot. PD to
-  READY is 21.6 ns in the transistor wake-up and at most 29.9 ns with the model over the clock
-  phase.
+  capacitance-only extraction, the swing of the core alone at three corners, and two planted
+  faults caught by LVS (a tail emitter strap left off, and the generator's decoupling capacitor
+  entered a hundred times too large in the schematic).
+- At the three corners the pair runs at 125.6 to 129.1 GHz with 0.549 to 0.751 V of swing over a
+  settled window, a locked phase of at most 0.015 deg at 0.5 % detune (0.195 deg over ten
+  mismatch seeds), peak VCE of at most 1.543 V at 1.6 V, 7.47 mW at tt and 4.56 uA in
+  power-down at fast_hot. PD to READY is 21.6 ns in the transistor wake-up and at most 29.9 ns
+  with the model over the clock phase.
 - The real-number model (rtl/tiamesh_pair_model.sv) takes its parameters from block runs at
-  each corner and gives -0.0224 deg at 0.5 % detune at tt against -0.0209 deg from the
-  transistors, a ratio of 1.07.
+  each corner and gives +0.0085 deg at 0.5 % detune at tt against +0.0103 deg from the
+  transistors, a ratio of 0.83.
 - The sequencer passes its self-checking testbench in Icarus and Verilator with no failure and
   its reset test with no unknown output, and routes through the stock OpenROAD flow with no
   violation, 7.328 ns of setup slack and 0.137 ns of hold slack.
-- The CI run took 17.8 minutes on 8 cores and 91.8 CPU-minutes.
+- The CI run took CIMIN minutes on 8 cores and CICPU CPU-minutes, over the 100 CPU-minutes of its
+  budget (signoff/pending).
+
+The swing at the slow, hot end needs a tail current that follows what the element needs. The
+swing is proportional to the tail current at every corner, but the swing per unit of current
+differs by a factor of two between slow HBTs at 85 C and fast ones at -20 C. Three plans for a
+shared amplitude control were reviewed before design work and none is built yet
+(doc/design_review.rst, doc/design_notes.md).
 
 The schematic, which has no wire loads now that the core is drawn, misses rows that the extracted
-core meets (`signoff sim signoff/tiamesh.toml BENCH --schematic`, 2026-12-20, before the pair
-testbench moved to 2.7 ns): f0 143.7 GHz at fast_hot, swing 0.280 V and swing at READY 0.293 V
-at slow_cold. Every row is judged on the extracted core, and the schematic view stays listed in
-signoff/pending.
+core meets (`signoff sim signoff/tiamesh.toml BENCH --schematic`, 2026-12-20, before the emitter
+join): f0 143.7 GHz at fast_hot, swing 0.280 V and swing at READY 0.293 V at slow_cold. Every row
+is judged on the extracted core, and the schematic view stays listed in signoff/pending.
 
-`signoff run signoff/tiamesh.toml --release`, tried once on the build of the CI run of commit
-147f37b, which judged the same figures except the coupling and harmonic testbenches, ends
-SIGNOFF FAIL: a release allows nothing open, and the three unmet rows fail it (closed_form,
-swing_hot and function_hot), while every other row and all three faults pass.
-`signoff run signoff/tiamesh_core.toml --release` ends SIGNOFF PASS.
+`signoff run signoff/tiamesh.toml --release` was last tried on the build of the CI run of
+commit 147f37b, before this change, and ended SIGNOFF FAIL on the rows then open.
 
 ![Wake-up](doc/wake.png)
 
@@ -93,8 +100,9 @@ make test    # builds everything, runs the Tcl tests, then signoff run on both c
 
 CI runs `bash .ci/run`, which installs its packages and runs `make test`. Longer runs stay
 outside CI and are recorded in the design notes or the datasheet: `make mismatch` (100 seeds of
-the pair at tt), `make vce-mismatch` (10 seeds at fast process, 1.6 V, -20 C), `make crossings`
-(the crossed corners), `make element` (the element testbench behind the closed-form analysis),
+the pair at tt), `make vce-mismatch` (10 seeds at fast process, 1.6 V, -20 C), `make
+swing-mismatch` (10 seeds at slow_cold), `make crossings` (the 24 crossed corners of process,
+passives, supply and temperature), `make element` (the element testbench behind the closed-form analysis),
 `make model-detune` (the model and the transistors from -2 % to +2 % of detune) and
 `make temperature` (the pair over temperature and supply at typical process).
 

@@ -9,9 +9,10 @@ oscillates in phase and a frequency offset between the elements leaves a locked 
 hundredths of a degree. A power-down pin and a small sequencer give a defined wake-up to a READY
 flag.
 
-Unless stated otherwise, a figure comes from the capacitance-extracted layout of tiamesh_core,
-with tiamesh_vbias and the kit's logic cells as schematics and the branched resonators and
-lines as their lumped SPICE model (Q = 10), simulated in ngspice 45. The source column says
+Unless stated otherwise, a figure comes from the capacitance-extracted layout of tiamesh_core
+(both elements, the bias mirror and the base-bias generator) and the kit's logic cells extracted
+from their own layouts, with the branched resonators and lines as their lumped SPICE model
+(Q = 10), simulated in ngspice 45. The source column says
 whether a figure comes from the extracted core, the schematic or the real-number model, and the
 run column names the run that made it.
 
@@ -26,7 +27,7 @@ run column names the run that made it.
           [tiamesh_vbias] --VB------+   [tiamesh_network: lines, taps, common node]   [tiamesh_seq]
                                                  |                                    |  |  |
                                               rsil feed                      bias_en core_en READY
-   tiamesh_core = osc A + osc B + mirror (drawn block)                 kit buffers to the analog enables
+   tiamesh_core = osc A + osc B + mirror + vbias (drawn block)         kit buffers to the analog enables
 ```
 
 | Block | Contents |
@@ -76,56 +77,55 @@ oscillation stops within a few tenths of a nanosecond.
 
 ## Electrical characteristics
 
-The runs named below are: the CI run, `.ci/run` on a clean clone of commit 6496879 ("End the
-coupling testbench's locked runs and the harmonic testbench at 2.6 ns", 2026-12-20), whose
-testbenches are those of signoff/tiamesh.toml; make temperature and make model-detune, recorded
-the same day at commit 147f37b, whose pair and model testbenches give the same figures; and
-make mismatch and make vce-mismatch, recorded earlier that day on the same drawn core with the
-pair testbench at 0.2 ps and 3 ns. Min and max are over tt, slow_cold and fast_hot, and typical
-is tt, unless the conditions say otherwise.
+The runs named below are: the CI run, `.ci/run` on a clean clone of commit CICOMMIT
+(2026-12-20), whose testbenches are those of signoff/tiamesh.toml; make crossings, make
+swing-mismatch and make vce-mismatch, recorded the same day on commit dabd253 with the same
+design and pair testbench; and make temperature and make model-detune, recorded on commit
+PLOTCOMMIT. Min and max are over tt, slow_cold and fast_hot, and typical is tt, unless the
+conditions say otherwise. Element B's detune is a capacitance at one tank's collectors, set at
+each corner so that the elements' free-running frequencies differ by the stated amount.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Oscillation frequency f0 | 0.5 % detune | 126.46 | 128.13 | 130.01 | GHz | extracted | CI run, pair |
-| f0 | typical process, -20 to 85 C, 1.4 to 1.6 V | 127.51 | | 128.65 | GHz | extracted | make temperature |
-| Differential swing, peak, smaller element | 0.5 % detune | 0.529 | 0.633 | 0.735 | V | extracted | CI run, pair |
-| Differential swing, peak, smaller element | slow process, 1.4 V, 85 C | | 0.423 | | V | extracted | CI run, pair (under the 0.5 V row) |
-| Locked phase of B against A | 0.5 % detune, largest over 20-cycle windows | 0.0229 | 0.0236 | 0.0246 | deg | extracted | CI run, pair |
-| Locked phase | +1 % and -1 % detune | 0.0424 | | 0.0484 | deg | extracted | CI run, pair |
-| Locked phase | 0.5 % detune, 10 mismatch seeds at tt | 0.0062 | | 0.185 | deg | extracted | CI run, pair |
-| Locked phase | 0.5 % detune, 100 mismatch seeds at tt | | | 0.192 | deg | extracted | make mismatch |
-| Locked phase over the closed form | +-1 % differenced, tt | | -0.919 | | | extracted | CI run, coupling (under the 0.7 to 1.3 row) |
-| Realised offset over set detune | each element alone, taps open | 0.967 | 0.970 | 0.974 | | extracted | CI run, coupling |
-| Rtank at one collector, V1^2/2P1 | locked, zero detune | 176 | 185 | 195 | ohm | extracted | CI run, coupling |
-| Loaded Q | | 8.3 | 9.1 | 10.2 | | extracted | CI run, coupling |
-| (Z0/Rtank)^2, Z0 = 30 ohm | | 0.0237 | 0.0262 | 0.0291 | | extracted | CI run, coupling |
-| Phase after an out-of-phase kick | released near 184 deg | 0.0234 | 0.0249 | 0.0262 | deg | extracted | CI run, kick |
-| Start-up, core_en to swing within 1 dB | | 0.58 | 0.74 | 0.87 | ns | extracted | CI run, pair |
-| Peak VCE of a core HBT | 1.6 V, -20 C and 85 C | 1.455 | | 1.540 | V | extracted | CI run, pair |
-| Peak VCE of a core HBT | 1.6 V, -20 C, 10 mismatch seeds at fast process | 1.518 | | 1.571 | V | extracted | make vce-mismatch |
-| Tail VCE, mean over the locked window | slow_cold | 0.291 | | | V | extracted | CI run, pair (instantaneous minimum 0.268 V) |
-| Second-harmonic power at the common node | into 50 ohm | -25.2 | -22.8 | -21.0 | dBm | extracted | CI run, harmonic |
-| Swing at READY, smaller element | wake-up from PD | 0.553 | 0.654 | 0.752 | V | extracted | CI run, wake |
-| Phase at READY | 0.5 % detune | 0.0185 | 0.0201 | 0.0205 | deg | extracted | CI run, wake |
-| Start-up inside the wake-up, from core_en | | 0.58 | 0.73 | 1.24 | ns | extracted | CI run, wake |
-| Peak VCE inside the wake-up | each corner's supply and temperature | 1.277 | 1.396 | 1.522 | V | extracted | CI run, wake |
-| Supply power, locked and ready | VCC and VDD | 6.58 | 7.46 | 8.31 | mW | extracted | CI run, wake |
+| Oscillation frequency f0 | 0.5 % detune | 125.64 | 127.29 | 129.13 | GHz | extracted | CI run, pair |
+| Differential swing, peak, smaller element | 0.5 % detune, settled window | 0.549 | 0.652 | 0.751 | V | extracted | CI run, pair |
+| Differential swing, peak, smaller element | slow process, 1.4 V, 85 C | | 0.430 | | V | extracted | CI run, pair (under the 0.5 V row) |
+| Locked phase of B against A | 0.5 % detune, largest over 20-cycle windows | 0.0096 | 0.0147 | 0.0147 | deg | extracted | CI run, pair |
+| Locked phase | +1 % and -1 % detune | 0.0189 | | 0.0272 | deg | extracted | CI run, pair |
+| Locked phase | 0.5 % detune, 10 mismatch seeds at tt | 0.042 | | 0.195 | deg | extracted | CI run, pair |
+| Locked phase over the closed form | +-1 % differenced, tt | | 0.415 | | | extracted | CI run, coupling (under the 0.7 to 1.3 row) |
+| The same with B's lines scaled, as before | +-1 % differenced, tt | | -0.903 | | | extracted | CI run, coupling (no row) |
+| Realised offset over set detune | each element alone, taps open | 0.994 | 0.996 | 0.998 | | extracted | CI run, coupling |
+| Rtank at one collector, V1^2/2P1 | locked, zero detune | 181 | 192 | 202 | ohm | extracted | CI run, coupling |
+| Loaded Q | | 8.4 | 9.3 | 10.4 | | extracted | CI run, coupling |
+| (Z0/Rtank)^2, Z0 = 30 ohm | | 0.0220 | 0.0245 | 0.0274 | | extracted | CI run, coupling |
+| Phase after an out-of-phase kick | released near 186 to 191 deg | 0.0108 | 0.0127 | 0.0137 | deg | extracted | CI run, kick |
+| Start-up, core_en to swing within 1 dB | | 0.59 | 0.74 | 0.88 | ns | extracted | CI run, pair |
+| Peak VCE of a core HBT | 1.6 V, -20 C and 85 C | 1.457 | | 1.543 | V | extracted | CI run, pair |
+| Tail VCE, mean over the locked window | slow_cold | 0.304 | | | V | extracted | CI run, pair (instantaneous minimum 0.289 V) |
+| Second-harmonic power at the common node | into 50 ohm | -25.2 | -22.7 | -20.9 | dBm | extracted | CI run, harmonic |
+| Swing at READY, smaller element | wake-up from PD | 0.559 | 0.660 | 0.760 | V | extracted | CI run, wake |
+| Phase at READY | 0.5 % detune | 0.0090 | 0.0096 | 0.0102 | deg | extracted | CI run, wake |
+| Start-up inside the wake-up, from core_en | | 0.58 | 0.74 | 1.22 | ns | extracted | CI run, wake |
+| Peak VCE inside the wake-up | each corner's supply and temperature | 1.279 | 1.399 | 1.523 | V | extracted | CI run, wake |
+| Supply power, locked and ready | VCC and VDD | 6.58 | 7.47 | 8.29 | mW | extracted | CI run, wake |
 | Power-down current, CLK running | fast_hot, routed sequencer cells | | | 4.56 | uA | extracted core, routed cells | CI run, pd |
-| Bias settling from bias_en, tails and VB within 1 % | | 3.89 | 3.89 | 6.93 | ns | extracted | CI run, bias |
-| Tail overshoot for a 5 % IREF step | | 0.0045 | 0.0067 | 0.0067 | % | extracted | CI run, bias |
-| Beta-helper loop phase margin | | 78.0 | 78.2 | 79.3 | deg | extracted | CI run, loop |
+| Bias settling from bias_en, VB and the tails' base line within 1 % | core_en 10 ns after bias_en | 5.31 | 5.31 | 7.31 | ns | extracted | CI run, bias |
+| Tail current settling after core_en | | 2.93 | 3.40 | 3.85 | ns | extracted | CI run, bias |
+| Tail overshoot for a 5 % IREF step | | 0.012 | 0.014 | 0.014 | % | extracted | CI run, bias |
+| Beta-helper loop phase margin | | 78.0 | 78.1 | 79.2 | deg | extracted | CI run, loop |
 | PD falling to READY | PD 1.5 ns before a clock edge | 21.60 | 21.61 | 21.63 | ns | extracted, RTL in co-simulation | CI run, wake |
 | PD falling to READY | PD anywhere in the clock cycle | | 29.9 | 29.9 | ns | model and RTL | CI run, model |
-| Model against transistors, locked phase | 0.5 % detune, tt | | 0.0015 | | deg | model and extracted | CI run, model |
-| Model's locked phase over the transistors' | 0.5 % detune, tt | | 1.07 | | | model and extracted | CI run, model |
+| Model against transistors, locked phase | 0.5 % detune, tt | | 0.0018 | | deg | model and extracted | CI run, model |
+| Model's locked phase over the transistors' | 0.5 % detune, tt | | 0.83 | | | model and extracted | CI run, model |
 | Sequencer setup slack | slow_1p35V_125C and fast_1p65V_m40C, 100 MHz, 5 % derate | 7.328 | | | ns | routed | CI run, flow |
 | Sequencer hold slack | same | 0.137 | | | ns | routed | CI run, flow |
 | Sequencer routing violations | | | 0 | | | routed | CI run, flow |
 
-At tt the model takes f0 127.89 and 128.51 GHz for A and B alone (0.484 % apart), 0.630 V of
-swing, a start-up rate of 34.9 per ns, Q 9.68, Rtank 186 ohm, an amplitude stiffness of
-3.47 mS/V and 2.79 GHz/V of frequency against swing. Its locked phase is -0.0224 deg against
--0.0209 deg from the transistors. The sequencer's testbench around the model finds no failure in
+At tt the model takes f0 127.05 and 127.71 GHz for A and B alone (0.517 % apart), 0.638 V of
+swing, a start-up rate of 33.8 per ns, Q 9.91, Rtank 191 ohm, an amplitude stiffness of
+3.40 mS/V and 2.56 GHz/V of frequency against swing. Its locked phase is +0.0085 deg against
++0.0103 deg from the transistors. The sequencer's testbench around the model finds no failure in
 Icarus or Verilator, and its reset test no unknown output (CI run, logic).
 
 ## Wake-up
@@ -141,9 +141,9 @@ moves PD across the clock cycle, and its worst case, PD falling just after a ris
 | Event | Time after PD falls | Source |
 |---|---|---|
 | bias_en high | gate delay | logic |
-| bias settled within 1 % | 6.93 ns at most | bias testbench, extracted core and schematic bias |
+| bias settled within 1 % | 7.31 ns at most | bias testbench, extracted core |
 | core_en high | second gated rising edge, 11.5 ns in the wake testbench | wake testbench |
-| both swings within 1 dB | 1.24 ns at most after core_en | wake testbench |
+| both swings within 1 dB | 1.22 ns at most after core_en | wake testbench |
 | READY high | third gated rising edge, 21.6 ns in the wake testbench, 29.9 ns worst with the model | wake and model testbenches |
 
 ## Locked phase against detune
@@ -185,11 +185,13 @@ run's own 10 seeds at tt give 0.0062 to 0.185 deg.
 
 ![Layout of tiamesh_core](layout.png)
 
-tiamesh_core is 13,236 um2 (make layout), drawn with element A on the left, element B mirrored on
-the right, and the bias mirror with the interleaved tails on the axis. The tail buses of A and B
-cross at the axis as mirror images (29.209 and 29.218 fF extracted). It passes the kit's DRC
-and LVS in signoff/tiamesh_core.toml, which ends SIGNOFF PASS in the CI run. The lumped
-network, the base-bias generator and the sequencer are placed outside the drawn core.
+tiamesh_core is 136.66 x 102.85 um (14,056 um2, make layout), drawn with element A on the left,
+element B mirrored on the right, and the bias mirror with the interleaved tails and the base-bias
+generator on the axis. Each element's four emitters join midway between its two halves, where
+the tail and the snubber meet them. The tail buses of A and B cross at the axis as mirror images.
+The core passes the kit's DRC and LVS in signoff/tiamesh_core.toml, which ends SIGNOFF PASS in
+the CI run. The lumped network and the sequencer are placed outside the drawn core. A 58 x 16.7
+um area on the axis is kept free for an amplitude control.
 
 ## Limits not met
 
@@ -197,11 +199,8 @@ These rows of the specification and its own rows stay open, each with its best f
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| Locked phase over the closed form, +-1 %, tt | 0.7 to 1.3 | -0.919 (three recorded attempts, best -0.79 on the schematic) | the join of B's scaled lossy lines gives B more conductance, which moves the phase against the closed form (design notes, Closed form: the cause of the sign, and three attempts) |
-| Swing at slow process, 1.4 V, 85 C | at least 0.5 V | 0.423 V (pair), 0.430 V at READY (wake) | the tail current does not rise with temperature, and more of it puts peak VCE over 1.6 V at fast process, 1.6 V, -20 C (design notes, The drawn base node detuned the feedback) |
-| Swing at fast process with slow passives and HBTs, 1.6 V, 85 C | at least 0.5 V | 0.491 V (make crossings) | the same cause |
+| Locked phase over the closed form, +-1 %, tt | 0.7 to 1.3 | 0.415 (CI run); 0.467 with Z0 35 ohm, the best of three recorded attempts | the join of the lossy lumped lines takes about half the phase that the closed form's ideal stubs give (design notes, Closed form on the tank detune: three attempts) |
+| Swing at slow process, 1.4 V, 85 C | at least 0.5 V | 0.430 V (pair), 0.437 V at READY (wake) | the tail current is fixed, and the current that lifts this corner puts peak VCE at fast process over 1.6 V; the amplitude control that would serve both is reviewed and not built (design notes, What limits the swing at slow process, 85 C) |
+| Swing at the crossed corners with slow HBTs at 85 C | at least 0.5 V | see Crossed corners | the same cause |
 | The schematic view | every row | f0 143.7 GHz, swing 0.280 V on the schematic | the schematic has no wire loads now that the core is drawn, and every row is judged on the extracted core |
-
-`signoff run signoff/tiamesh.toml --release`, tried once on the build of the CI run of commit
-147f37b, ends SIGNOFF FAIL because of the first two rows above, and the drawn core's own
-configuration ends SIGNOFF PASS with --release.
+| CI time | 100 CPU-minutes | CICPU CPU-minutes (CI run) | the pair testbench runs to 3.5 ns for its settled window, and the coupling testbench runs each element alone at both signs and the former line-scaled detune beside the tank detune |

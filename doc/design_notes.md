@@ -929,3 +929,18 @@ judged (signoff run of commit dabd253, 2026-12-20). The same deck ran through at
 Gear at 0.25 ps. The run now takes 0.2 ps. At tt the model's phase ratio moved from 0.772 to
 0.827 with it (`signoff sim signoff/tiamesh.toml model --corner tt`), and ready_ns is 29.9 ns at
 fast_hot.
+
+## CI time with the settled window and the tank detune
+
+The whole `signoff run signoff/tiamesh.toml` on commit dabd253 took 1,094 s and 116.6
+CPU-minutes on 8 cores (2026-12-20), against 91.8 CPU-minutes for the whole CI run before. From
+the run folders' times, the pair testbench took 43 CPU-minutes over 29 runs, the wake-up 26 over
+4, the coupling testbench 23 over 3, the model testbench 10, the kick 5 and the harmonic 4; the
+bias, loop, pd, flow and logic testbenches together about 4.
+
+Two changes of this stop cost most of it: the pair testbench runs to 3.5 ns so that its window
+can be shown settled (about 38 % more a run), and the coupling testbench runs each element alone
+at both signs of the tank detune and the former line-scaled detune beside it (634 s at tt
+against 424 s). A shorter pair run was checked on that run's waveforms: cut at 3.1 ns, the swing
+drift between the window's halves reaches 0.97 % at slow_cold, against the 1 % bound, so the
+run stays at 3.5 ns. No cut has been made yet, and the CI time stands in signoff/pending.

@@ -152,26 +152,24 @@ moves PD across the clock cycle, and its worst case, PD falling just after a ris
 
 The locked phase of B against A at tt, from the transistors (extracted core) and from the
 real-number model, with the closed form 2 arctan(dw/w0 Q Z0^2 tan^2(pi/8) / Rtank^2) beside
-them (make model-detune, 2026-12-20, commit 147f37b, eight detunes; zero detune is left out
-because both phases there are the testbenches' floor). The model takes every parameter from
-block runs at the same corner in the same run: each element's free-running frequency, swing and
-start-up rate with the other element held off, the element's admittance slopes from conductance
-and capacitance steps at its collectors, Rtank and Q, and the join's admittance from an AC run
-of the network. It gives 0.97 to 1.20 times the transistors' phase over +-2 %, sign included,
-and 1.07 at the +0.5 % of the model_ratio row. Both lock with the element of higher
-free-running frequency lagging, against the closed form: joining B's scaled lossy lines to A's
-gives B more conductance, which the closed form leaves out (design notes, section Closed form:
-the cause of the sign, and three attempts).
+them (make model-detune, PLOTCOMMIT, eight detunes; zero detune is left out because both phases
+there are the testbenches' floor). The detune loads one tank at its collectors, so the faster
+element leads, as the closed form says, but the transistors lock at about 0.4 of its phase: the
+join of the lossy lumped lines takes about half the phase that the closed form's ideal stubs give
+(design notes, Closed form on the tank detune: three attempts). The model takes every parameter
+from block runs at the same corner in the same run. It follows the transistors for a positive
+detune (0.83 to 1.27 of their phase) and gives only 0.46 to 0.68 of it for a negative one, where
+B's tank carries the load; only +0.5 % is held by a row (model_ratio).
 
 ## Temperature and supply
 
 ![f0 and swing against temperature](temperature.png)
 
 f0 and the swing of the smaller element at typical process over temperature at 1.4, 1.5 and
-1.6 V (make temperature, 2026-12-20, commit 147f37b, pair testbench at 0.5 % detune). From
--20 C to 85 C the swing falls by about 0.09 V at every supply (0.644 to 0.557 V at 1.4 V) and
-f0 by about 0.85 GHz. At slow process the same fall puts the swing under 0.5 V at 1.4 V and
-85 C, which stays open (below).
+1.6 V (make temperature, PLOTCOMMIT, pair testbench at 0.5 % detune). From -20 C to 85 C the
+swing falls by about 0.1 V at every supply (0.667 to 0.573 V at 1.4 V) and f0 by about 0.85 GHz.
+At slow process the same fall puts the swing under 0.5 V at 1.4 V and 85 C, which stays open
+(below).
 
 ## Mismatch
 

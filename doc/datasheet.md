@@ -81,7 +81,7 @@ The runs named below are: the CI run, `.ci/run` on a clean clone of commit CICOM
 (2026-12-20), whose testbenches are those of signoff/tiamesh.toml; make crossings, make
 swing-mismatch and make vce-mismatch, recorded the same day on commit dabd253 with the same
 design and pair testbench; and make temperature and make model-detune, recorded on commit
-PLOTCOMMIT. Min and max are over tt, slow_cold and fast_hot, and typical is tt, unless the
+commit 4381b84. Min and max are over tt, slow_cold and fast_hot, and typical is tt, unless the
 conditions say otherwise. Element B's detune is a capacitance at one tank's collectors, set at
 each corner so that the elements' free-running frequencies differ by the stated amount.
 
@@ -152,7 +152,7 @@ moves PD across the clock cycle, and its worst case, PD falling just after a ris
 
 The locked phase of B against A at tt, from the transistors (extracted core) and from the
 real-number model, with the closed form 2 arctan(dw/w0 Q Z0^2 tan^2(pi/8) / Rtank^2) beside
-them (make model-detune, PLOTCOMMIT, eight detunes; zero detune is left out because both phases
+them (make model-detune, commit 4381b84, eight detunes; zero detune is left out because both phases
 there are the testbenches' floor). The detune loads one tank at its collectors, so the faster
 element leads, as the closed form says, but the transistors lock at about 0.4 of its phase: the
 join of the lossy lumped lines takes about half the phase that the closed form's ideal stubs give
@@ -166,7 +166,7 @@ B's tank carries the load; only +0.5 % is held by a row (model_ratio).
 ![f0 and swing against temperature](temperature.png)
 
 f0 and the swing of the smaller element at typical process over temperature at 1.4, 1.5 and
-1.6 V (make temperature, PLOTCOMMIT, pair testbench at 0.5 % detune). From -20 C to 85 C the
+1.6 V (make temperature, commit 4381b84, pair testbench at 0.5 % detune). From -20 C to 85 C the
 swing falls by about 0.1 V at every supply (0.667 to 0.573 V at 1.4 V) and f0 by about 0.85 GHz.
 At slow process the same fall puts the swing under 0.5 V at 1.4 V and 85 C, which stays open
 (below).

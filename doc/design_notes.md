@@ -944,3 +944,37 @@ at both signs of the tank detune and the former line-scaled detune beside it (63
 against 424 s). A shorter pair run was checked on that run's waveforms: cut at 3.1 ns, the swing
 drift between the window's halves reaches 0.97 % at slow_cold, against the 1 % bound, so the
 run stays at 3.5 ns. No cut has been made yet, and the CI time stands in signoff/pending.
+
+## Crossed corners at 24 points
+
+`make crossings` now runs every process corner (ss, tt, ff) with res, cap and hbt at wcs and at
+bcs, at 1.4 and 1.6 V and at -20 and 85 C: the pair testbench at 0.5 % detune and the bias,
+loop and pd testbenches, 24 points on the extracted core (commit dabd253, 2026-12-20, tabled by
+meas/crossings.tcl). Every point ran. The swing row misses at five points, all with slow HBTs at
+85 C, and one more point meets it by 0.1 mV:
+
+| Process, passives | Supply | Temperature | Swing (V) |
+|---|---|---|---|
+| ss, wcs | 1.4 V | 85 C | 0.430, missed |
+| ss, wcs | 1.6 V | 85 C | 0.477, missed |
+| tt, wcs | 1.4 V | 85 C | 0.441, missed |
+| tt, wcs | 1.6 V | 85 C | 0.488, missed |
+| ff, wcs | 1.4 V | 85 C | 0.454, missed |
+| ff, wcs | 1.6 V | 85 C | 0.5001 |
+
+Every other row holds at every point: f0 124.6 to 129.8 GHz, start-up at most 1.11 ns, peak VCE
+at most 1.562 V at 1.6 V, tail VCE at least 0.283 V, bias settling at most 7.67 ns, the helper
+loop's margin at least 76.8 deg and the power-down current at most 4.56 uA. The design budgets
+miss at ten points: the swing under 0.55 V at the six points above and at ss, wcs, 1.4 V,
+-20 C (0.549 V), and peak VCE over 1.55 V at 1.6 V with bcs HBTs at ss, -20 C (1.562 V) and
+85 C (1.561 V) and at tt, -20 C (1.553 V). The datasheet holds the whole table.
+
+## Mismatch at slow_cold and at fast process
+
+`make swing-mismatch` runs the pair at slow_cold (ss, wcs, 1.4 V, -20 C) over 10 fixed seeds on
+the extracted core (commit dabd253, 2026-12-20): the swing lies between 0.517 and 0.642 V, so
+every seed holds the 0.5 V row and five of them miss the 0.55 V budget (0.517 to 0.536 V); the
+locked phase is at most 0.194 deg and the tail VCE at least 0.296 V (0.282 V instantaneous).
+`make vce-mismatch` at fast process, 1.6 V, -20 C (same commit and date) gives peak VCE between
+1.519 and 1.565 V against the 1.6 V row, with the swing between 0.80 and 0.97 V and the locked
+phase at most 0.198 deg.

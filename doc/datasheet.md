@@ -173,11 +173,46 @@ At slow process the same fall puts the swing under 0.5 V at 1.4 V and 85 C, whic
 
 ## Mismatch
 
-Over 100 fixed seeds of local mismatch at tt with 0.5 % detune (make mismatch, 2026-12-20, pair
-testbench then at 0.2 ps and 3 ns), the worst locked phase is 0.192 deg (seed 23), the smallest
-swing 0.525 V (seed 58) and the largest peak VCE 1.462 V, with no failed seed. Over 10 seeds at
-fast process, 1.6 V, -20 C (make vce-mismatch), peak VCE lies between 1.518 and 1.571 V. The CI
-run's own 10 seeds at tt give 0.0062 to 0.185 deg.
+Over 10 fixed seeds of local mismatch at tt with 0.5 % detune (CI run), the locked phase lies
+between 0.042 and 0.195 deg. At slow_cold (make swing-mismatch, commit dabd253) the swing of the
+smaller element lies between 0.517 and 0.642 V, and at fast process, 1.6 V, -20 C (make
+vce-mismatch, commit dabd253) peak VCE lies between 1.519 and 1.565 V. The 100-seed run at tt
+(make mismatch) was last recorded before the emitter join and the tank detune (worst locked
+phase 0.192 deg, smallest swing 0.525 V).
+
+## Crossed corners
+
+Every process corner with res, cap and hbt at both extremes, at both supplies and both
+temperature ends (make crossings, commit dabd253, 2026-12-20, extracted core, pair at 0.5 %
+detune). "(budget)" marks a design budget missed (swing under 0.55 V, peak VCE over 1.55 V at
+1.6 V); a swing under 0.5 V misses the row.
+
+| Corner | Temp (C) | VDD (V) | swing (V) | vce_peak (V) | f0 (GHz) | startup (ns) | tail_headroom (V) | bias_settle (ns) | bias_margin (deg) | pd_current (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fast_hot | -20.0 | 1.4 | 0.7833 | 1.34 | 129.6 | 0.8446 | 0.3828 | 5.37 | 78.36 | 3.403 |
+| fast_hot | -20.0 | 1.6 | 0.8433 | 1.543 | 129.8 | 0.5278 | 0.4307 | 7.35 | 77.68 | 3.965 |
+| fast_hot | 85.0 | 1.4 | 0.7016 | 1.331 | 128.8 | 0.6528 | 0.3525 | 4.28 | 78.65 | 3.921 |
+| fast_hot | 85.0 | 1.6 | 0.7509 | 1.537 | 129.1 | 0.589 | 0.3901 | 7.31 | 77.97 | 4.564 |
+| fast_passives_slow | -20.0 | 1.4 | 0.5789 | 1.294 | 125.6 | 0.7684 | 0.3246 | 5.08 | 79.67 | 3.403 |
+| fast_passives_slow | -20.0 | 1.6 | 0.6305 | 1.484 | 125.9 | 0.6912 | 0.3763 | 7.09 | 79.14 | 3.963 |
+| fast_passives_slow | 85.0 | 1.4 | 0.4536 (budget) | 1.238 | 124.6 | 0.977 | 0.3023 | 5.23 | 80 | 3.92 |
+| fast_passives_slow | 85.0 | 1.6 | 0.5001 (budget) | 1.431 | 124.9 | 0.8694 | 0.3411 | 7.32 | 79.46 | 4.564 |
+| slow_cold | -20.0 | 1.4 | 0.5489 (budget) | 1.305 | 125.6 | 0.882 | 0.3036 | 7.24 | 79.23 | 3.206 |
+| slow_cold | -20.0 | 1.6 | 0.6017 | 1.504 | 125.9 | 0.7643 | 0.3541 | 4.98 | 78.31 | 3.68 |
+| slow_cold | 85.0 | 1.4 | 0.4302 (budget) | 1.255 | 124.6 | 1.113 | 0.283 | 7.67 | 79.65 | 3.24 |
+| slow_cold | 85.0 | 1.6 | 0.4771 (budget) | 1.457 | 124.9 | 0.9457 | 0.322 | 5.16 | 78.81 | 3.735 |
+| slow_passives_fast | -20.0 | 1.4 | 0.7462 | 1.35 | 129.6 | 0.9554 | 0.3589 | 6.97 | 77.88 | 3.206 |
+| slow_passives_fast | -20.0 | 1.6 | 0.8073 | 1.562 (budget) | 129.8 | 0.6808 | 0.407 | 3.95 | 76.76 | 3.68 |
+| slow_passives_fast | 85.0 | 1.4 | 0.6741 | 1.344 | 128.9 | 0.761 | 0.3322 | 7.57 | 78.31 | 3.24 |
+| slow_passives_fast | 85.0 | 1.6 | 0.723 | 1.561 (budget) | 129.1 | 0.7951 | 0.3704 | 4.36 | 77.28 | 3.735 |
+| typical_passives_fast | -20.0 | 1.4 | 0.7643 | 1.346 | 129.6 | 0.9194 | 0.3715 | 5.19 | 77.87 | 3.287 |
+| typical_passives_fast | -20.0 | 1.6 | 0.8244 | 1.553 (budget) | 129.8 | 0.5678 | 0.4192 | 6.22 | 76.93 | 3.788 |
+| typical_passives_fast | 85.0 | 1.4 | 0.6867 | 1.342 | 128.8 | 0.7327 | 0.3431 | 6.26 | 78.16 | 3.421 |
+| typical_passives_fast | 85.0 | 1.6 | 0.7358 | 1.545 | 129.1 | 0.699 | 0.3809 | 6.38 | 77.28 | 3.965 |
+| typical_passives_slow | -20.0 | 1.4 | 0.5638 | 1.299 | 125.6 | 0.8265 | 0.3149 | 4.87 | 79.23 | 3.287 |
+| typical_passives_slow | -20.0 | 1.6 | 0.6153 | 1.493 | 125.9 | 0.7371 | 0.3656 | 5.58 | 78.48 | 3.788 |
+| typical_passives_slow | 85.0 | 1.4 | 0.4411 (budget) | 1.244 | 124.6 | 1.042 | 0.2936 | 5.83 | 79.57 | 3.42 |
+| typical_passives_slow | 85.0 | 1.6 | 0.4876 (budget) | 1.442 | 124.9 | 0.8967 | 0.3325 | 6.37 | 78.86 | 3.965 |
 
 ## Layout
 

@@ -976,5 +976,5 @@ the extracted core (commit dabd253, 2026-12-20): the swing lies between 0.517 an
 every seed holds the 0.5 V row and five of them miss the 0.55 V budget (0.517 to 0.536 V); the
 locked phase is at most 0.194 deg and the tail VCE at least 0.296 V (0.282 V instantaneous).
 `make vce-mismatch` at fast process, 1.6 V, -20 C (same commit and date) gives peak VCE between
-1.519 and 1.565 V against the 1.6 V row, with the swing between 0.80 and 0.97 V and the locked
+1.519 and 1.565 V against the 1.6 V row, five seeds over the 1.55 V budget, with the swing between 0.80 and 0.97 V and the locked
 phase at most 0.198 deg.

@@ -44,10 +44,10 @@ within a gate delay.
 Every figure, with its corners, its source (the real-number model, the schematic or the
 capacitance-extracted layout) and the run that made it, is in the [datasheet](doc/datasheet.md),
 with the wake-up, the locked phase against detune, f0 and swing against temperature, the crossed
-corners, and the layout. In short, from `.ci/run` on a clean clone of commit CICOMMIT
+corners, and the layout. In short, from `.ci/run` on a clean clone of commit 75d371d
 (2026-12-20):
 
-- `signoff run signoff/tiamesh.toml` ends SIGNOFF OPEN. CIROWS of its 35 rows are met, every one on
+- `signoff run signoff/tiamesh.toml` ends SIGNOFF OPEN. 32 of its 35 rows are met, every one on
   extracted layouts: the drawn core now holds the base-bias generator, and the kit's logic cells
   are extracted from their own layouts. The rows that are not met stand in signoff/pending with
   their figures: the locked phase over the closed form (+0.415 against 0.7 to 1.3, now with the
@@ -70,7 +70,7 @@ corners, and the layout. In short, from `.ci/run` on a clean clone of commit CIC
 - The sequencer passes its self-checking testbench in Icarus and Verilator with no failure and
   its reset test with no unknown output, and routes through the stock OpenROAD flow with no
   violation, 7.328 ns of setup slack and 0.137 ns of hold slack.
-- The CI run took CIMIN minutes on 8 cores and CICPU CPU-minutes, over the 100 CPU-minutes of its
+- The CI run took 21.9 minutes on 8 cores and 119.7 CPU-minutes, over the 100 CPU-minutes of its
   budget (signoff/pending).
 
 The swing at the slow, hot end needs a tail current that follows what the element needs. The

@@ -77,7 +77,7 @@ oscillation stops within a few tenths of a nanosecond.
 
 ## Electrical characteristics
 
-The runs named below are: the CI run, `.ci/run` on a clean clone of commit CICOMMIT
+The runs named below are: the CI run, `.ci/run` on a clean clone of commit 75d371d
 (2026-12-20), whose testbenches are those of signoff/tiamesh.toml; make crossings, make
 swing-mismatch and make vce-mismatch, recorded the same day on commit dabd253 with the same
 design and pair testbench; and make temperature and make model-detune, recorded on commit
@@ -236,4 +236,4 @@ These rows of the specification and its own rows stay open, each with its best f
 | Swing at slow process, 1.4 V, 85 C | at least 0.5 V | 0.430 V (pair), 0.437 V at READY (wake) | the tail current is fixed, and the current that lifts this corner puts peak VCE at fast process over 1.6 V; the amplitude control that would serve both is reviewed and not built (design notes, What limits the swing at slow process, 85 C) |
 | Swing at the crossed corners with slow HBTs at 85 C | at least 0.5 V | see Crossed corners | the same cause |
 | The schematic view | every row | f0 143.7 GHz, swing 0.280 V on the schematic | the schematic has no wire loads now that the core is drawn, and every row is judged on the extracted core |
-| CI time | 100 CPU-minutes | CICPU CPU-minutes (CI run) | the pair testbench runs to 3.5 ns for its settled window, and the coupling testbench runs each element alone at both signs and the former line-scaled detune beside the tank detune |
+| CI time | 100 CPU-minutes | 119.7 CPU-minutes (CI run) | the pair testbench runs to 3.5 ns for its settled window, and the coupling testbench runs each element alone at both signs and the former line-scaled detune beside the tank detune |

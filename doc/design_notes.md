@@ -978,3 +978,8 @@ locked phase is at most 0.194 deg and the tail VCE at least 0.296 V (0.282 V ins
 `make vce-mismatch` at fast process, 1.6 V, -20 C (same commit and date) gives peak VCE between
 1.519 and 1.565 V against the 1.6 V row, five seeds over the 1.55 V budget, with the swing between 0.80 and 0.97 V and the locked
 phase at most 0.198 deg.
+
+The CI run on a clean clone of commit 75d371d, with the model testbench's injection run at
+0.2 ps, took 1,316 s and 119.7 CPU-minutes on 8 cores (2026-12-20), about six minutes of it
+beside the last mismatch runs of this stop; both configurations ended as expected (SIGNOFF OPEN
+with 32 of 35 rows, SIGNOFF PASS for the core).

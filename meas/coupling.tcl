@@ -17,10 +17,10 @@ proc Waves {folder name} {
     return [oscmeas::read [file join $folder $name]]
 }
 
-# Offset of B over A, each element alone at the same detune.
-proc Offset {folder side} {
-    set a [FreeFrequency [Waves $folder alone_a_$side.dat] vda 0.6]
-    set b [FreeFrequency [Waves $folder alone_b_$side.dat] vdb 0.6]
+# Offset of B over A from runs of each element alone.
+proc Offset {folder aFile bFile} {
+    set a [FreeFrequency [Waves $folder $aFile] vda 0.6]
+    set b [FreeFrequency [Waves $folder $bFile] vdb 0.6]
     return [expr {$b / $a - 1.0}]
 }
 
@@ -80,8 +80,8 @@ proc main {argv} {
     set problems {}
 
     # free-running offsets, each element alone
-    set plus [Offset $folder plus]
-    set minus [Offset $folder minus]
+    set plus [Offset $folder alone_a_plus.dat alone_b_plus.dat]
+    set minus [Offset $folder alone_a_minus.dat alone_b_minus.dat]
     dict set figures offset_plus_pct [expr {100.0 * $plus}]
     dict set figures offset_minus_pct [expr {100.0 * $minus}]
     dict set figures offset_ratio [expr {($plus - $minus) / (2.0 * $set_detune)}]
@@ -131,9 +131,8 @@ proc main {argv} {
     }
 
     # former detune, all of B's lines scaled
-    set alone [FreeFrequency [Waves $folder alone_a_minus.dat] vda 0.6]
-    set linePlus [expr {[FreeFrequency [Waves $folder line_alone_b_plus.dat] vdb 0.6] / $alone - 1.0}]
-    set lineMinus [expr {[FreeFrequency [Waves $folder line_alone_b_minus.dat] vdb 0.6] / $alone - 1.0}]
+    set linePlus [Offset $folder alone_a_minus.dat line_alone_b_plus.dat]
+    set lineMinus [Offset $folder alone_a_minus.dat line_alone_b_minus.dat]
     set lineMeasured [expr {([LockedPhase [Waves $folder line_locked_plus.dat] $t0 $t1] \
         - [LockedPhase [Waves $folder line_locked_minus.dat] $t0 $t1]) / 2.0}]
     set linePredicted [expr {([Predicted $linePlus $q $z0 $rtank] - [Predicted $lineMinus $q $z0 $rtank]) / 2.0}]

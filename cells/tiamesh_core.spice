@@ -7,5 +7,5 @@
 xa ca_p ca_n fa_p fa_n ea vb VSS tiamesh_osc
 xb cb_p cb_n fb_p fb_n eb vb VSS tiamesh_osc
 xm VCC VSS IREF bias_en bias_en_n core_en ea eb pgate tiamesh_mirror
-xvbias VCC VSS pgate vb tiamesh_vbias
+xvbias VCC VSS pgate vb bias_en_n tiamesh_vbias
 .ends tiamesh_core

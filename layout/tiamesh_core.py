@@ -8,7 +8,7 @@ SIZES = {
     "MPU": dict(kind="pmos", w=1.0, l=0.13, ng=1),
     "MD": dict(kind="pmos", w=40.0, l=0.3, ng=4),
     "MSW": dict(kind="pmos", w=20.0, l=0.13, ng=2),
-    "MR": dict(kind="pmos", w=94.0, l=0.3, ng=8),
+    "MR": dict(kind="pmos", w=120.0, l=0.3, ng=8),
     "MOFF": dict(kind="nmos", w=1.0, l=0.13, ng=1),
     "MF": dict(kind="pmos", w=40.0, l=0.13, ng=4),
     "MPB": dict(kind="pmos", w=60.0, l=0.3, ng=6),
@@ -25,8 +25,10 @@ SIZES = {
     "CS": dict(kind="cmim", w=8.0, l=8.0),            # C3 of each element
     "CC": dict(kind="cmim", w=26.0, l=26.0),
     "CKICK": dict(kind="cmim", w=10.0, l=10.0),
-    "MV": dict(kind="pmos", w=240.0, l=0.3, ng=24),
+    "MV": dict(kind="pmos", w=100.0, l=0.3, ng=10),
     "RR": dict(kind="rppd", w=2.0, l=3.6),
+    "MSV": dict(kind="pmos", w=40.0, l=0.13, ng=4),
+    "RT": dict(kind="rppd", w=4.0, l=8.0),
     "CD": dict(kind="cmim", w=12.0, l=12.0),
 }
 
@@ -412,10 +414,16 @@ hbt(QREP_X, QREP_Y)
 rr_x, rr_y = -22.4, QREP_Y - 0.89
 pcell("RR", rr_x, rr_y)
 
-# MV: VCC at the sources and well, pgate on the gate, vb at the drains
-rect(NWELL, mv.x0 - 0.31, mv.y0 - 1.71, mv.x0 + mv.width + 0.31, mv.y0 + mv.height + 0.31)
-tap_row(mv.x0, mv.x0 + mv.width, mv.y0, well=True)
+# MSV and RT right of MV: the supply term from VCC into vb
+msv = Mos("MSV", mv.x0 + mv.width + 2.4, mv.y0)
+rt_x, rt_y = msv.x0 + msv.width + 2.0, mv.y0
+pcell("RT", rt_x, rt_y)
+
+# MV and MSV: VCC at the sources and well, pgate on MV's gate, vb at MV's drains
+rect(NWELL, mv.x0 - 0.31, mv.y0 - 1.71, msv.x0 + msv.width + 0.31, mv.y0 + mv.height + 0.31)
+tap_row(mv.x0, msv.x0 + msv.width, mv.y0, well=True)
 mv.tap_bar(mv.sources())
+msv.tap_bar(msv.sources())
 mv_drain_y = mv.y0 + mv.height / 2
 mv.bar(mv.drains(), mv_drain_y)
 for x in (mv.x0 + mv.width * 0.25, mv.x0 + mv.width * 0.75):
@@ -431,6 +439,18 @@ stack(PGATE_X, LINE["pgate"], M3, M4)
 stack(VCC_X, mv.y0 - 0.95, M1, M5)
 stack(VCC_X, BIAS_Y - 0.95, M4, M5)
 vertical(M5, VCC_X, BIAS_Y - 0.95, mv.y0 - 0.95, 0.6)
+
+# MSV: bias_en_n up a Metal4 lane to the gate, drains to RT's foot; RT's head up to the vb bar
+BIAS_EN_N_X = mv.x0 + mv.width + 1.2
+rect(M1, BIAS_EN_N_X - 0.2, msv.gate_y - 0.13, msv.x0, msv.gate_y + 0.13)
+stack(BIAS_EN_N_X, msv.gate_y, M1, M4)
+rt_mid = rt_x + SIZES["RT"]["w"] / 2
+msv.bar(msv.drains(), mv.y0 + 1.0, x_to=rt_mid)
+vertical(M2, rt_mid, rt_y - 0.45, mv.y0 + 1.2)
+stack(rt_mid, rt_y - 0.25, M1, M2)
+rt_top = rt_y + SIZES["RT"]["l"] + 0.25
+stack(rt_mid, rt_top, M1, M3)
+vertical(M3, rt_mid, rt_top, VB_Y, 0.6)
 
 # CD: top plate up to the vb bar, bottom plate on VSS with QREP's emitter
 rect(TM1, cd_x + CDW / 2 - 1.1, cd_y + CDL - 1.0, cd_x + CDW / 2 + 1.1, VB_Y)
@@ -551,6 +571,10 @@ mf.bar(mf.drains(), BIAS_Y + 5.0, x_to=mf.x0 + mf.width + 1.2)
 stack(mf.x0 + mf.width + 1.2, BIAS_Y + 5.0, M2, M5)
 stack(mf.x0 - 0.7, BIAS_Y - 0.95, M1, M2)
 up(mf.x0 - 0.7, BIAS_Y - 0.95, "base")
+
+# bias_en_n up to MSV
+lane(BIAS_EN_N_X, "bias_en_n")
+vertical(M4, BIAS_EN_N_X, LINE["bias_en_n"], msv.gate_y)
 
 # MOFF: bias_en_n on the gate, ref at the drain
 moff.gate_via(moff.x0 + 0.4)

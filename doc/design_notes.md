@@ -945,6 +945,48 @@ against 424 s). A shorter pair run was checked on that run's waveforms: cut at 3
 drift between the window's halves reaches 0.97 % at slow_cold, against the 1 % bound, so the
 run stays at 3.5 ns. No cut has been made yet, and the CI time stands in signoff/pending.
 
+## CI time of the coupling testbench by corner
+
+The coupling testbench already runs its typical-only analyses at tt alone, so splitting it by
+corner (as a command bench, for example) saves no CPU time. The deck has run its closed-form
+comparison (the locked runs at +1 % and -1 % and the half-step run) only at 1.5 V and 27 C since
+commit a1c8e77, the line-scaled runs were later put inside the same condition, and coupling.tcl
+fails at typical when their waveforms are missing. At slow_cold and fast_hot the deck runs the
+detune search, the noise sizing, the admittance, the four runs of each element alone and the
+locked run at zero detune. The offset_ratio and z0_rtank_sq rows need every one of these, and
+every run at tt feeds a printed figure.
+
+Seconds of each part, from the file times of the run folders of the CI run of commit 75d371d
+(2026-12-20, one thread each, extracted core):
+
+| Part | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Search, noise sizing, admittance, four runs alone, locked run at zero detune | 245 | 233 | 296 |
+| Locked runs at +1 % and -1 %, half-step run | 215 | | |
+| Line-scaled runs, B alone and locked | 189 | | |
+| Whole testbench | 649 | 233 | 296 |
+
+`signoff sim signoff/tiamesh.toml coupling --corner C -j 1` on commit 9d0f371 (2026-12-20) took
+766.8 CPU-seconds at tt and 254.6 at slow_cold while other ngspice runs shared the machine.
+Its figures and waveforms match those of the CI run bit for bit.
+
+What else was looked at:
+
+- A shorter run of each element alone must keep its window after the start-up noise stops at
+  1.05 ns. From the same waveforms, runs of 1.5 ns with the window from 1.1 ns would save 30 to
+  40 s a corner and move offset_ratio by up to 3.3e-4 (0.99587 to 0.99612 at tt, 0.99763 to
+  0.99796 at slow_cold, 0.99449 to 0.99468 at fast_hot). This change was not made, because it
+  moves a judged figure for little time.
+- KLU cannot be had for the transients alone, because `option klu` in the control section leaves
+  ngspice on Sparse 1.3. In a run of A alone the factor and solve take 5.6 s of 44.0 s, so KLU
+  could save at most about 13 %, and it breaks .noise.
+- A perf profile of the same run of A alone (a hand copy of the tt deck, 2026-12-20) puts 39 % of
+  the samples in the PSP103 model and 15 % in libm's pow, exp and log, which the device models
+  call. The extracted core holds 74 MOSFETs against 28 HBTs, because each finger becomes a
+  device there (the schematics have 29 MOSFETs with 72 fingers, all in the bias mirror and the
+  base-bias generator). The testbench's drivers hold 16 more. Every transient testbench of the
+  pair carries them, so the finger count of the MOSFETs bears on the CPU time of every bench.
+
 ## Crossed corners at 24 points
 
 `make crossings` now runs every process corner (ss, tt, ff) with res, cap and hbt at wcs and at

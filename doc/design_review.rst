@@ -441,7 +441,8 @@ Review of the drawn design
 
 The design with the drawn core, the model, the sequencer flow and the datasheet was read against
 its netlists, layout script, testbenches and a clean CI run, with runs outside the project on
-copies of it. D1 is open: the amplitude control that it asks for is reviewed below and not built.
+copies of it. D1 is fixed by the supply term in the base bias and the larger tail current,
+reviewed below as the fifth plan.
 
 .. list-table::
    :header-rows: 1
@@ -457,9 +458,11 @@ copies of it. D1 is open: the amplitude control that it asks for is reviewed bel
        (0.423 V at ss, 1.4 V, 85 C), while peak VCE at ff, 1.6 V, -20 C reaches 1.571 V over
        10 seeds. No fixed current serves both ends.
      - serious
-     - Open. The swing follows the tail current in proportion, and the swing per current differs
-       by two between the ends (design notes, What limits the swing at slow process, 85 C).
-       Three plans for a shared amplitude control were reviewed (below) and none is built.
+     - The swing binds only at 1.4 V and peak VCE only at 1.6 V, and peak VCE falls one for
+       one as VB rises. MR is 120 um (tails about 1.22 times the former current) and VB has a
+       supply term from VCC through RT, so peak VCE at 1.6 V is about 0.1 V lower (design
+       notes, A supply term in the base bias). Five plans were reviewed (below); the fifth is
+       built.
      - rows swing_hot and function_hot, make crossings, make swing-mismatch, make vce-mismatch
    * - D2
      - The detune scaled all of B's lines, feedback lines and stub included, so it detuned B's
@@ -528,11 +531,12 @@ Review of the amplitude control
 -------------------------------
 
 The tail current that D1 asks for is an architecture change, so each plan for it was read by a
-reviewer who had no part in it, before any design work. Three plans were read in turn, and each
-one took the fixes of the review before it. None of them is built: the sensor that the third
-plan needs is still missing (design notes, Amplitude control: three plans and their reviews),
-so these findings are covered by no testbench yet and swing_hot, function_hot and the swing
-crossings stay in signoff/pending.
+reviewer who had no part in it, before any design work. The first three plans, a shared
+amplitude loop, were read in turn, and each one took the fixes of the review before it. None of
+them is built, because no sensor tried reads the swing at 125 GHz well enough (design notes,
+Amplitude control: three plans and their reviews), so A1 to C4 are covered by no testbench. The
+fourth plan, a tail current fed forward from a beta replica (G1 to G6), was not built either.
+The fifth, a larger tail current with a supply term in the base bias (H1 to H3), is built.
 
 .. list-table::
    :header-rows: 1
@@ -630,3 +634,67 @@ crossings stay in signoff/pending.
      - minor
      - Maximum 1.29 times, steering tail 138 uA.
      - none, not built
+   * - G1
+     - Fourth plan (a replica npn13G2 at the tails' density whose base current, mirrored about
+       a hundred times, is added to the reference node). The replica's loop settles with the
+       beta cut-off of its HBT, about 2.3 ns at bcs, -20 C, so the added current needs 12 to
+       20 ns, against 8 ns for bias_settle and the 40 ns from PD to READY.
+     - serious
+     - None inside the plan. Not built.
+     - none, not built
+   * - G2
+     - A dominant pole at the replica's collector needs about 66 pF, and the base-current
+       mirror's gate node has its own pole at 15 to 70 ns, so the loop rings. The new loop
+       would need its own margin row.
+     - serious
+     - Not built.
+     - none, not built
+   * - G3
+     - In power-down the replica's collector and the mirror's gate float and can latch with
+       about 0.5 mA into the reference node.
+     - serious
+     - Not built.
+     - none, not built
+   * - G4
+     - With a hundredfold mirror from a weak-inversion input, mismatch is about 7 % of the
+       added current, and the plan's fit lowers slow_cold's current to 0.97 times.
+     - serious
+     - Not built.
+     - none, not built
+   * - G5
+     - The tie between beta and speed holds in the kit's corner cards only; its statistical
+       model draws beta apart from the junction capacitance.
+     - minor
+     - Not built.
+     - none, not built
+   * - G6
+     - At bias_en the replica's collector rises to VCC before the HBT conducts, so milliamperes
+       flow into the reference node and the gate node recovers in weak inversion over 15 to
+       70 ns, leaving the tails up to 45 % high at core_en.
+     - serious
+     - None inside the plan. Not built.
+     - none, not built
+   * - H1
+     - Fifth plan (tails 1.28 times, VB fed from VCC through an rppd). With part of QREP's
+       current from VCC, VB less one Vbe rises about 0.7 mV/K, so a generator set at 27 C puts
+       VB 12 to 24 mV low at slow_cold and the tail VCE near 0.26 V.
+     - serious
+     - MV and RT were sized at slow_cold: 10 fingers (250 uA) and RT of 4 x 8 um keep VB
+       there at the former 1.191 V, and the tail VCE at slow_cold is 0.30 V.
+     - ``pair`` tail_vce_v (row tail_headroom), make crossings
+   * - H2
+     - The specification describes the generator as setting VB at one Vbe plus 0.3 V. With the
+       supply term, VB is one Vbe plus about 0.3 V at 1.4 V and rises by about half of any
+       rise in VCC.
+     - serious
+     - Kept, and stated as a departure in the datasheet: at slow, -20 C, where the
+       specification asks the generator to keep the tail out of saturation, VB is as before.
+       The generator is still mirror current through a diode-connected npn13G2 and an rppd,
+       with cap_cmim, and RT only adds the supply term.
+     - datasheet, Blocks; ``bias`` vb_v
+   * - H3
+     - The supply switch in series with RT was unsized, and an on-resistance that moves with
+       the MOS corner spoils the ratio of like resistors.
+     - minor
+     - MSV is 40 um at 0.13 um, about 30 ohm against RT's 540 ohm, and opens in power-down.
+     - ``pd`` idle_ua (row pd_current)

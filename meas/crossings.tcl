@@ -5,7 +5,7 @@
 # rows of the configuration and their units
 set columns {
     swing V  vce_peak V  f0 GHz  startup ns  tail_headroom V  bias_settle ns  bias_margin deg
-    amplitude_margin deg  pd_current uA
+    pd_current uA
 }
 
 # BUDGETS
@@ -81,7 +81,7 @@ proc main {folder} {
                 continue
             }
             set values [dict get $points $key $row]
-            set worst [expr {$row in {swing tail_headroom bias_margin amplitude_margin} ?
+            set worst [expr {$row in {swing tail_headroom bias_margin} ?
                 [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]
             set text [format %.4g $worst]
             if {[budgetMiss $row $worst $vdd]} {

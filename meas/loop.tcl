@@ -270,16 +270,21 @@ xfeed vcc col_common 0 rsil w=20u l=18.8u
 }
 
 # Runs ngspice on a deck in dir and returns its output, failing on an error.
+# Printed values are read from standard output alone, because ngspice's notes on standard
+# error can land in the middle of a printed line when both go to one file.
 proc loop::ngspice {dir deck} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice on $deck failed: $message (see [file join $dir $log])"
+    set notes [file rootname $deck].err
+    if {[catch {exec ngspice -b $deck > $log 2> $notes} message]} {
+        error "ngspice on $deck failed: $message (see [file join $dir $log] and [file join $dir $notes])"
     }
     set output [Slurp $log]
     # A singular matrix that gmin stepping then resolves is no failure, and one it cannot
     # resolve ends in a failed stepping or a no-convergence error.
-    if {[regexp -line {^.*(Error|error:|stepping failed|Timestep too small).*$} $output line]} {
-        error "ngspice on $deck: $line (see [file join $dir $log])"
+    foreach text [list $output [Slurp $notes]] {
+        if {[regexp -line {^.*(Error|error:|stepping failed|Timestep too small).*$} $text line]} {
+            error "ngspice on $deck: $line (see [file join $dir $log] and [file join $dir $notes])"
+        }
     }
     return $output
 }

@@ -185,5 +185,44 @@ test loop-break-5 {netlist without the core} -body {
     loop::break_netlist ".subckt other a b\nR1 a b 1k\n.ends"
 } -returnCodes error -match glob -result {*neither*}
 
+# NGSPICE OUTPUT
+# A stand-in ngspice on PATH prints a value on standard output while a note goes to
+# standard error, as the real one did at fast_passives_slow, 85 C, 1.4 V.
+
+set standIn [file join $folder bin]
+file mkdir $standIn
+set script [file join $standIn ngspice]
+set channel [open $script w]
+puts $channel {#!/bin/sh
+printf 'tail_m' ; printf 'Note: Starting dynamic gmin stepping\n' >&2 ; printf 'a = 2.733\n'
+case "$2" in *bad*) echo 'Error: no convergence' >&2 ;; esac
+exit 0}
+close $channel
+file attributes $script -permissions 0755
+
+proc withStandIn {body} {
+    global env standIn
+    set path $env(PATH)
+    set env(PATH) "$standIn:$path"
+    try {
+        uplevel 1 $body
+    } finally {
+        set env(PATH) $path
+    }
+}
+
+test loop-ngspice-1 {a note on standard error does not split a printed value} -body {
+    withStandIn {
+        set output [loop::ngspice $folder [file join $folder good.sp]]
+    }
+    loop::value $output tail_ma good.sp
+} -result 2.733
+
+test loop-ngspice-2 {an error on standard error fails the run} -body {
+    withStandIn {
+        loop::ngspice $folder [file join $folder bad.sp]
+    }
+} -returnCodes error -match glob -result {*Error: no convergence*}
+
 file delete -force $folder
 cleanupTests

@@ -34,9 +34,17 @@ run column names the run that made it.
 |---|---|
 | tiamesh_osc | one self-feeding element: npn13G2 pair, emitter and base feedback lines to the network, rppd base feed |
 | tiamesh_mirror | beta-helper npn13G2 mirror from IREF to both tails, with sg13_lv tail switches on core_en |
-| tiamesh_vbias | base bias VB, one Vbe plus 0.3 V from a replica diode and rppd, decoupled by cap_cmim |
+| tiamesh_vbias | base bias VB, one Vbe plus 0.3 V at 1.4 V from a replica diode and rppd, decoupled by cap_cmim, with a supply term from VCC through an rppd (VB rises about half as fast as VCC) |
 | tiamesh_network | lumped model of the branched resonators, coupling taps and feedback lines, outside the drawn core |
 | tiamesh_seq | clock gate (sg13g2_lgcp_1), two-flop PD release synchroniser, one-cycle counter |
+
+The swing follows the tail current, and it is smallest at 1.4 V with slow HBTs at 85 C, while
+peak VCE is highest at 1.6 V with fast HBTs. The tails therefore carry enough current for the
+swing at 1.4 V, and the base bias has a supply term: VB, and with it each element's emitter
+node, rises about 0.5 V per volt of VCC, so peak VCE at 1.6 V stays about 0.1 V lower than a
+fixed VB would leave it. This departs from the specification's description of the generator,
+VB at one Vbe plus 0.3 V: that holds at 1.4 V and slow, -20 C, where the generator keeps the
+tails out of saturation, and VB is up to about 0.17 V higher at 1.6 V (bias testbench, vb_v).
 
 ## Pins
 
@@ -218,13 +226,14 @@ detune). "(budget)" marks a design budget missed (swing under 0.55 V, peak VCE o
 
 ![Layout of tiamesh_core](layout.png)
 
-tiamesh_core is 136.66 x 102.85 um (14,056 um2, make layout), drawn with element A on the left,
+tiamesh_core is 136.66 x 106.10 um (14,500 um2, make layout), drawn with element A on the left,
 element B mirrored on the right, and the bias mirror with the interleaved tails and the base-bias
 generator on the axis. Each element's four emitters join midway between its two halves, where
 the tail and the snubber meet them. The tail buses of A and B cross at the axis as mirror images.
 The core passes the kit's DRC and LVS in signoff/tiamesh_core.toml, which ends SIGNOFF PASS in
-the CI run. The lumped network and the sequencer are placed outside the drawn core. A 58 x 16.7
-um area on the axis is kept free for an amplitude control.
+the CI run. The lumped network and the sequencer are placed outside the drawn core. The base
+bias's supply resistor and switch sit beside MV, and the 58 x 16.7 um area on the axis that was
+kept for an amplitude control is empty.
 
 ## Limits not met
 

@@ -714,7 +714,9 @@ A swing of 0.6 V needs about +38 % of tail current at ss, 1.4 V, 85 C and about 
 times today's current for 0.5 V, and ff with bcs reaches 1.6 V of peak VCE at about 1.36 times.
 A tail current that rises with temperature from an rppd-set PTAT term moves by the rppd's
 +-10 % (234 to 286 ohm a square) and leaves the fast, hot end at 1.60 V, so it fails the 24
-crossings. The shared amplitude control below is the way we kept, and it is not built yet.
+crossings. A shared amplitude control was planned next and not built; what was built is a
+larger tail current with a supply term in the base bias (section A supply term in the base
+bias).
 
 ## Amplitude control: three plans and their reviews
 
@@ -757,8 +759,7 @@ with the transconductor off until a delayed core_en, a bounded current-steering 
 reference node, replica followers at the detectors' current density, a maximum current capped by
 the tail VCE at slow_cold (about 1.29 times today), and a target taken from measured transfer
 curves rather than from hand figures. A sensor that reads the swing at 125 GHz to about 5 % over
-the corners without loading the collectors is still missing, so swing_hot, function_hot and the
-crossings that miss stay open.
+the corners without loading the collectors is still missing, so no loop was built.
 
 A beta-tracking tail (the helper's follower current mirrored back into the reference node, so
 that the tails rise as beta falls) matches the needed currents at the four ends on paper, since
@@ -775,7 +776,62 @@ within tens of picoseconds, because core_gate carries only the 16 switch gates b
 ff, 1.6 V, -20 C it held the swing at 0.723 V with 1.445 V of peak VCE (1.05 V offset), but with
 the offset fixed to VCC it also acted at ss, 1.4 V, 85 C (0.402 V), where the followers' Vbe is
 about 0.1 V lower. The limiter's threshold needs a replica of its follower and NMOS on the
-collectors' DC level, and that is where the next plan starts.
+collectors' DC level, which was not pursued once the supply term below held both rows.
+
+## A supply term in the base bias
+
+The swing row binds only at 1.4 V, where the smallest swings are (0.430 V at ss, wcs, 85 C), and
+peak VCE binds only at 1.6 V with bcs HBTs (1.562 V at ss, -20 C). Peak VCE is taken from the
+core collectors to the element's emitter node, which sits one core Vbe under VB, so raising VB
+lowers peak VCE almost one for one and leaves the swing alone. We therefore raised the tail
+current for the swing and gave VB a supply term for peak VCE, so that no loop and no sensor is
+needed. Hand copies of the extracted pair decks of `make crossings` (commit dabd253, 2026-12-20,
+0.5 % detune) with ideal currents added in the core's netlist showed it first:
+
+| Point (extracted core, ideal currents added) | Added | Swing (V) | Peak VCE (V) | Tail VCE (V) |
+|---|---|---|---|---|
+| ss, wcs, 1.4 V, 85 C | none | 0.430 | 1.255 | 0.283 |
+| ss, wcs, 1.4 V, 85 C | 66 uA into ref (tails 1.28 times) | 0.571 | 1.306 | 0.266 |
+| ss, bcs, 1.6 V, -20 C | none | 0.807 | 1.562 | 0.407 |
+| ss, bcs, 1.6 V, -20 C | tails 1.28 times | 0.993 | 1.615 | 0.430 |
+| ss, bcs, 1.6 V, -20 C | tails 1.28 times, 150 uA into VB | 0.990 | 1.546 | 0.496 |
+| ss, bcs, 1.6 V, -20 C | tails 1.28 times, 250 uA into VB | 0.987 | 1.501 | 0.539 |
+| ss, bcs, 1.6 V, 85 C | tails 1.28 times, 150 uA into VB | 0.894 | 1.540 | 0.452 |
+
+VB's source resistance is about 540 ohm (RR and QREP's 1/gm), so 150 uA lifts VB by about
+80 mV. The plan was reviewed by reading before design work (design review, H1 to H3), after a
+fourth plan, a tail current fed forward from a beta replica, had been reviewed and dropped
+(G1 to G6): its replica loop cannot settle inside the bias phase, and nothing bounds its start.
+
+The circuit:
+
+- MR is 120 um (8 fingers of 15 um), so QR and each tail carry about 1.22 times their former
+  current (2.79 mA a tail at tt against 2.28 mA, bias testbench).
+- RT, an rppd of 4 x 8 um (about 540 ohm), feeds VB from VCC through MSV, a 40 um PMOS that
+  bias_en_n opens in power-down. VB then rises about half as fast as VCC.
+- With part of QREP's current from VCC, VB less one Vbe rises with temperature (review, H1), so
+  MV and RT were sized at slow_cold rather than at typical. MV is 10 fingers (250 uA), which
+  keeps VB at slow_cold within 2 mV of where it was (1.196 V in the bias testbench of `make
+  crossings`, against 1.198 V in the CI run of commit 75d371d, extracted core). RT and RR are
+  both rppd, so the supply term is a ratio of like resistors.
+
+VB from the generator alone (kit devices, IREF 100 uA, DC runs of 2026-12-20):
+
+| Corner | VB at 1.4 V before / now (V) | VB at 1.6 V before / now (V) |
+|---|---|---|
+| ss, wcs, -20 C | 1.185 / 1.194 | 1.214 / 1.298 |
+| ss, wcs, 85 C | 1.125 / 1.154 | 1.146 / 1.258 |
+| ss, bcs, -20 C | 1.124 / 1.175 | 1.143 / 1.277 |
+| ss, bcs, 85 C | 1.053 / 1.132 | 1.067 / 1.234 |
+
+With bcs resistors the former VB sat low because RR's drop was small; the supply term does not
+depend on RR's absolute value, so the fast-resistor corners gain most, which is where peak VCE
+was highest. VB is one Vbe plus about 0.3 V at slow, -20 C and 1.4 V, as the specification
+describes the generator, and higher elsewhere; the datasheet states this departure (review, H2).
+
+xschem returned status 10 on the new generator schematic while the symbol's bias_en_n pin was
+declared as an input and the schematic's as an inout pin, and wrote the netlist anyway. Both are
+now inout, as the generator's other pins are.
 
 ## Base-bias generator drawn on the axis
 
@@ -862,6 +918,9 @@ directly above the core HBT 3.6 um axis-side of the pin's Metal2 riser (above Q4
 above Q2 for the p pin), once the top edge is raised by about 3.5 um, to y = 46 um. The slots
 are clear of the feedback TopMetal1 risers and of R1 and R2, and each follower's base
 is within 1 um of its collector riser.
+
+No amplitude control was built (section A supply term in the base bias). RT and MSV sit beside
+MV, so this room is empty, and the core grew by 3.25 um in height only for MR's longer fingers.
 
 ## Layout failures while drawing the generator and the join
 

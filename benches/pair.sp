@@ -33,7 +33,10 @@ xperiphery vcc 0 ca_p ca_n fa_p fa_n cb_p cb_n fb_p fb_n cm tap_p tap_n tiamesh_
 * within 0.2 % and the swing within 0.5 % of a 0.1 ps Gear run, where 0.2 ps Gear loses 0.4 %
 * and 0.9 % (design notes, section CI time). The swing creeps for about 3 ns after the start,
 * so the run ends at 3.5 ns and pair.tcl checks that its final window has settled.
-.options method=trap reltol=1e-4 rshunt=1e12
+* Ten times ngspice's default gmin: one mismatch sample at fast process, 1.6 V, -20 C stopped
+* on a timestep too small in a core HBT without it, and the figures of the others move by less
+* than 0.1 % (design notes, section A mismatch sample stopped under the trapezoidal rule).
+.options method=trap reltol=1e-4 rshunt=1e12 gmin=1e-11
 .control
 set num_threads=1
 set wr_singlescale

@@ -182,45 +182,48 @@ At slow process the same fall puts the swing under 0.5 V at 1.4 V and 85 C, whic
 ## Mismatch
 
 Over 10 fixed seeds of local mismatch at tt with 0.5 % detune (CI run), the locked phase lies
-between 0.042 and 0.195 deg. At slow_cold (make swing-mismatch, commit dabd253) the swing of the
-smaller element lies between 0.517 and 0.642 V, and at fast process, 1.6 V, -20 C (make
-vce-mismatch, commit dabd253) peak VCE lies between 1.519 and 1.565 V. The 100-seed run at tt
+between 0.042 and 0.195 deg. At slow_cold (make swing-mismatch, commit 11a2f48) the swing of the
+smaller element lies between 0.615 and 0.745 V, and at fast process, 1.6 V, -20 C (make
+vce-mismatch, the same design with the pair testbench's gmin at 1e-11 S) peak VCE lies between
+1.463 and 1.503 V. The 100-seed run at tt
 (make mismatch) was last recorded before the emitter join and the tank detune (worst locked
 phase 0.192 deg, smallest swing 0.525 V).
 
 ## Crossed corners
 
 Every process corner with res, cap and hbt at both extremes, at both supplies and both
-temperature ends (make crossings, commit dabd253, 2026-12-20, extracted core, pair at 0.5 %
-detune). "(budget)" marks a design budget missed (swing under 0.55 V, peak VCE over 1.55 V at
-1.6 V); a swing under 0.5 V misses the row.
+temperature ends (make crossings, commit 4d886e2, 2026-12-20, with the bias points of fast_passives_slow
+rerun on commit 11a2f48 after the loop testbench's fix, extracted core, pair at 0.5 %
+detune). Every row holds at all 24 points, and so do the design budgets of a swing of at least
+0.55 V and peak VCE of at most 1.55 V at 1.6 V. The power-down current's budget of 3 uA is missed
+at every point, under its 10 uA row.
 
 | Corner | Temp (C) | VDD (V) | swing (V) | vce_peak (V) | f0 (GHz) | startup (ns) | tail_headroom (V) | bias_settle (ns) | bias_margin (deg) | pd_current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fast_hot | -20.0 | 1.4 | 0.7833 | 1.34 | 129.6 | 0.8446 | 0.3828 | 5.37 | 78.36 | 3.403 |
-| fast_hot | -20.0 | 1.6 | 0.8433 | 1.543 | 129.8 | 0.5278 | 0.4307 | 7.35 | 77.68 | 3.965 |
-| fast_hot | 85.0 | 1.4 | 0.7016 | 1.331 | 128.8 | 0.6528 | 0.3525 | 4.28 | 78.65 | 3.921 |
-| fast_hot | 85.0 | 1.6 | 0.7509 | 1.537 | 129.1 | 0.589 | 0.3901 | 7.31 | 77.97 | 4.564 |
-| fast_passives_slow | -20.0 | 1.4 | 0.5789 | 1.294 | 125.6 | 0.7684 | 0.3246 | 5.08 | 79.67 | 3.403 |
-| fast_passives_slow | -20.0 | 1.6 | 0.6305 | 1.484 | 125.9 | 0.6912 | 0.3763 | 7.09 | 79.14 | 3.963 |
-| fast_passives_slow | 85.0 | 1.4 | 0.4536 (budget) | 1.238 | 124.6 | 0.977 | 0.3023 | 5.23 | 80 | 3.92 |
-| fast_passives_slow | 85.0 | 1.6 | 0.5001 (budget) | 1.431 | 124.9 | 0.8694 | 0.3411 | 7.32 | 79.46 | 4.564 |
-| slow_cold | -20.0 | 1.4 | 0.5489 (budget) | 1.305 | 125.6 | 0.882 | 0.3036 | 7.24 | 79.23 | 3.206 |
-| slow_cold | -20.0 | 1.6 | 0.6017 | 1.504 | 125.9 | 0.7643 | 0.3541 | 4.98 | 78.31 | 3.68 |
-| slow_cold | 85.0 | 1.4 | 0.4302 (budget) | 1.255 | 124.6 | 1.113 | 0.283 | 7.67 | 79.65 | 3.24 |
-| slow_cold | 85.0 | 1.6 | 0.4771 (budget) | 1.457 | 124.9 | 0.9457 | 0.322 | 5.16 | 78.81 | 3.735 |
-| slow_passives_fast | -20.0 | 1.4 | 0.7462 | 1.35 | 129.6 | 0.9554 | 0.3589 | 6.97 | 77.88 | 3.206 |
-| slow_passives_fast | -20.0 | 1.6 | 0.8073 | 1.562 (budget) | 129.8 | 0.6808 | 0.407 | 3.95 | 76.76 | 3.68 |
-| slow_passives_fast | 85.0 | 1.4 | 0.6741 | 1.344 | 128.9 | 0.761 | 0.3322 | 7.57 | 78.31 | 3.24 |
-| slow_passives_fast | 85.0 | 1.6 | 0.723 | 1.561 (budget) | 129.1 | 0.7951 | 0.3704 | 4.36 | 77.28 | 3.735 |
-| typical_passives_fast | -20.0 | 1.4 | 0.7643 | 1.346 | 129.6 | 0.9194 | 0.3715 | 5.19 | 77.87 | 3.287 |
-| typical_passives_fast | -20.0 | 1.6 | 0.8244 | 1.553 (budget) | 129.8 | 0.5678 | 0.4192 | 6.22 | 76.93 | 3.788 |
-| typical_passives_fast | 85.0 | 1.4 | 0.6867 | 1.342 | 128.8 | 0.7327 | 0.3431 | 6.26 | 78.16 | 3.421 |
-| typical_passives_fast | 85.0 | 1.6 | 0.7358 | 1.545 | 129.1 | 0.699 | 0.3809 | 6.38 | 77.28 | 3.965 |
-| typical_passives_slow | -20.0 | 1.4 | 0.5638 | 1.299 | 125.6 | 0.8265 | 0.3149 | 4.87 | 79.23 | 3.287 |
-| typical_passives_slow | -20.0 | 1.6 | 0.6153 | 1.493 | 125.9 | 0.7371 | 0.3656 | 5.58 | 78.48 | 3.788 |
-| typical_passives_slow | 85.0 | 1.4 | 0.4411 (budget) | 1.244 | 124.6 | 1.042 | 0.2936 | 5.83 | 79.57 | 3.42 |
-| typical_passives_slow | 85.0 | 1.6 | 0.4876 (budget) | 1.442 | 124.9 | 0.8967 | 0.3325 | 6.37 | 78.86 | 3.965 |
+| fast_hot | -20.0 | 1.4 | 0.9484 | 1.345 | 129.5 | 0.899 | 0.4259 | 6.45 | 78.77 | 3.404 |
+| fast_hot | -20.0 | 1.6 | 1.023 | 1.482 | 129.6 | 0.7751 | 0.5483 | 6.5 | 78.14 | 3.964 |
+| fast_hot | 85.0 | 1.4 | 0.8555 | 1.314 | 128.6 | 0.6296 | 0.4148 | 5.54 | 79.12 | 3.967 |
+| fast_hot | 85.0 | 1.6 | 0.9164 | 1.447 | 128.9 | 0.574 | 0.5337 | 5.75 | 78.63 | 4.626 |
+| fast_passives_slow | -20.0 | 1.4 | 0.7171 | 1.349 | 125.6 | 0.7677 | 0.3081 | 5.24 | 80.03 | 3.404 |
+| fast_passives_slow | -20.0 | 1.6 | 0.7784 | 1.485 | 125.8 | 0.6747 | 0.4226 | 5.43 | 79.55 | 3.966 |
+| fast_passives_slow | 85.0 | 1.4 | 0.5856 | 1.282 | 124.5 | 0.9289 | 0.2973 | 5.18 | 80.32 | 3.966 |
+| fast_passives_slow | 85.0 | 1.6 | 0.6363 | 1.409 | 124.8 | 0.821 | 0.4089 | 5.3 | 79.96 | 4.624 |
+| slow_cold | -20.0 | 1.4 | 0.6806 | 1.343 | 125.6 | 0.8818 | 0.3008 | 4.43 | 79.62 | 3.206 |
+| slow_cold | -20.0 | 1.6 | 0.7435 | 1.484 | 125.8 | 0.7562 | 0.4166 | 4.09 | 78.7 | 3.68 |
+| slow_cold | 85.0 | 1.4 | 0.5587 | 1.283 | 124.6 | 1.049 | 0.2912 | 4.88 | 80.04 | 3.239 |
+| slow_cold | 85.0 | 1.6 | 0.6098 | 1.418 | 124.8 | 0.8981 | 0.4043 | 4.79 | 79.32 | 3.733 |
+| slow_passives_fast | -20.0 | 1.4 | 0.9097 | 1.338 | 129.5 | 1.079 | 0.4167 | 4.51 | 78.32 | 3.206 |
+| slow_passives_fast | -20.0 | 1.6 | 0.9847 | 1.495 | 129.7 | 0.9185 | 0.5398 | 4.74 | 77.19 | 3.68 |
+| slow_passives_fast | 85.0 | 1.4 | 0.8249 | 1.313 | 128.7 | 0.7451 | 0.4061 | 4.64 | 78.85 | 3.239 |
+| slow_passives_fast | 85.0 | 1.6 | 0.8857 | 1.457 | 128.9 | 0.6708 | 0.5259 | 5 | 77.92 | 3.733 |
+| typical_passives_fast | -20.0 | 1.4 | 0.9294 | 1.34 | 129.5 | 1.012 | 0.4222 | 5.62 | 78.25 | 3.287 |
+| typical_passives_fast | -20.0 | 1.6 | 1.003 | 1.481 | 129.6 | 0.8535 | 0.5448 | 5.84 | 77.34 | 3.788 |
+| typical_passives_fast | 85.0 | 1.4 | 0.8399 | 1.319 | 128.6 | 0.7087 | 0.4116 | 5.02 | 78.61 | 3.424 |
+| typical_passives_fast | 85.0 | 1.6 | 0.9001 | 1.443 | 128.9 | 0.6064 | 0.5307 | 5.36 | 77.88 | 3.971 |
+| typical_passives_slow | -20.0 | 1.4 | 0.6989 | 1.346 | 125.6 | 0.8265 | 0.3051 | 4.59 | 79.57 | 3.287 |
+| typical_passives_slow | -20.0 | 1.6 | 0.7603 | 1.483 | 125.8 | 0.7203 | 0.4202 | 4.5 | 78.84 | 3.788 |
+| typical_passives_slow | 85.0 | 1.4 | 0.5716 | 1.28 | 124.5 | 0.9862 | 0.2954 | 4.91 | 79.88 | 3.423 |
+| typical_passives_slow | 85.0 | 1.6 | 0.6222 | 1.409 | 124.8 | 0.8567 | 0.4076 | 4.98 | 79.33 | 3.971 |
 
 ## Layout
 
@@ -242,7 +245,5 @@ These rows of the specification and its own rows stay open, each with its best f
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | Locked phase over the closed form, +-1 %, tt | 0.7 to 1.3 | 0.415 (CI run); 0.467 with Z0 35 ohm, the best of three recorded attempts | the join of the lossy lumped lines takes about half the phase that the closed form's ideal stubs give (design notes, Closed form on the tank detune: three attempts) |
-| Swing at slow process, 1.4 V, 85 C | at least 0.5 V | 0.430 V (pair), 0.437 V at READY (wake) | the tail current is fixed, and the current that lifts this corner puts peak VCE at fast process over 1.6 V; the amplitude control that would serve both is reviewed and not built (design notes, What limits the swing at slow process, 85 C) |
-| Swing at the crossed corners with slow HBTs at 85 C | at least 0.5 V | see Crossed corners | the same cause |
 | The schematic view | every row | f0 143.7 GHz, swing 0.280 V on the schematic | the schematic has no wire loads now that the core is drawn, and every row is judged on the extracted core |
 | CI time | 100 CPU-minutes | 119.7 CPU-minutes (CI run) | the pair testbench runs to 3.5 ns for its settled window, and the coupling testbench runs each element alone at both signs and the former line-scaled detune beside the tank detune |

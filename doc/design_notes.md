@@ -1070,6 +1070,23 @@ miss at ten points: the swing under 0.55 V at the six points above and at ss, wc
 -20 C (0.549 V), and peak VCE over 1.55 V at 1.6 V with bcs HBTs at ss, -20 C (1.562 V) and
 85 C (1.561 V) and at tt, -20 C (1.553 V). The datasheet holds the whole table.
 
+With the larger tail current and the supply term in the base bias (section A supply term in the
+base bias), every row and both budgets hold at all 24 points (make crossings on commit 4d886e2,
+2026-12-20, extracted core; the four bias points of fast_passives_slow were rerun on commit
+11a2f48, because the loop testbench read no tail current at 85 C, 1.4 V, section The loop
+testbench lost a printed value). The smallest swing is 0.559 V (ss, wcs, 1.4 V, 85 C), the
+highest peak VCE at 1.6 V is 1.495 V (ss, bcs, -20 C), the least tail VCE 0.291 V (ss, wcs,
+1.4 V, 85 C; 0.301 V at slow_cold), the longest start-up 1.08 ns, the longest bias settling
+6.5 ns, the least helper margin 77.2 deg and the largest power-down current 4.63 uA.
+
+## The loop testbench lost a printed value
+
+In `make crossings` the loop testbench failed at fast_passives_slow, 85 C, 1.4 V with no tail
+current printed. ngspice's standard output and standard error went to one file, and a note of
+its gmin stepping on standard error landed inside the line `tail_ma = 2.73`. The testbench now
+writes the two streams to separate files, reads values from standard output alone and looks for
+errors in both. A Tcl test runs a stand-in ngspice that splits a printed line this way.
+
 ## Mismatch at slow_cold and at fast process
 
 `make swing-mismatch` runs the pair at slow_cold (ss, wcs, 1.4 V, -20 C) over 10 fixed seeds on
@@ -1080,7 +1097,28 @@ locked phase is at most 0.194 deg and the tail VCE at least 0.296 V (0.282 V ins
 1.519 and 1.565 V against the 1.6 V row, five seeds over the 1.55 V budget, with the swing between 0.80 and 0.97 V and the locked
 phase at most 0.198 deg.
 
+With the larger tail current and the supply term (section A supply term in the base bias),
+`make swing-mismatch` (commit 11a2f48, 2026-12-20) gives a swing between 0.615 and 0.745 V at
+slow_cold, every seed over the 0.55 V budget, a locked phase of at most 0.107 deg and a tail
+VCE of at least 0.297 V (0.275 V instantaneous). `make vce-mismatch` with the pair testbench's
+gmin at 1e-11 S (run on the working tree after commit 11a2f48, the same day; section A mismatch
+sample stopped under the trapezoidal rule) gives peak VCE between 1.463 and 1.503 V, every seed
+under the 1.55 V budget, with the swing between 0.94 and 1.08 V and the locked phase at most
+0.152 deg.
+
 The CI run on a clean clone of commit 75d371d, with the model testbench's injection run at
 0.2 ps, took 1,316 s and 119.7 CPU-minutes on 8 cores (2026-12-20), about six minutes of it
 beside the last mismatch runs of this stop; both configurations ended as expected (SIGNOFF OPEN
 with 32 of 35 rows, SIGNOFF PASS for the core).
+
+## A mismatch sample stopped under the trapezoidal rule
+
+`make vce-mismatch` on commit 11a2f48 (2026-12-20) ran nine of its ten samples and stopped in
+sample 3 at 2.49 ns with a timestep too small in core HBT X91 (element B, cb_n), while the
+swing was about 1.04 V and peak VCE about 1.43 V. The same deck run by hand stopped at the same
+point, and ran to its end with the Gear method or with gmin at 1e-11 S. The pair testbench now
+sets gmin to 1e-11 S, ten times ngspice's default, and keeps the trapezoidal rule, because Gear
+damps the oscillation (section CI time). In sample 1, gmin at 1e-11 S moved f0 by 0.7 MHz, the
+locked phase by 0.05 %, the swing by 0.005 % and peak VCE by 0.6 mV (hand runs of the
+make vce-mismatch decks, extracted core). `make crossings` and `make swing-mismatch` were run
+before this change.

@@ -11,8 +11,9 @@ xsink iref 0 bench_iref_sink
 
 * CLOCK AND POWER-DOWN
 * 100 MHz, and PD released at 0.5 ns, 1.5 ns before the first rising clock edge, each with
-* 50 ps edges through 100 ohm. The line noise holds every step to 4 ps, so the run starts
-* the wake-up at once and ends 0.5 ns after READY (22.1 ns).
+* 50 ps edges through 100 ohm. The run starts the wake-up at once and ends 0.5 ns after READY
+* (22.1 ns), because the line noise keeps the steps near 0.5 ps before core_en as well. Each
+* 4 ps sample is a breakpoint, and the tanks ring under the noise.
 Vclk_src clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 Rclk clk_src clk 100
 Vpd_src pd_src 0 pulse({vdd} 0 0.5n 50p 50p 1u 2u)
@@ -42,6 +43,9 @@ set numdgt=12
 * tails' own VCE is read by the pair testbench.
 save v(xdut.ca_p) v(xdut.ca_n) v(xdut.cb_p) v(xdut.cb_n) v(xdut.core_en) v(pd) v(ready) v(vcc)
 + v(vdd) i(vcc) i(vdd) v(xdut.xpair.xcore.ea) v(xdut.xpair.xcore.eb)
+
+* A 4 ps limit in place of 1 ps saved 0.3 % of the time points and no CPU time (design notes,
+* section CI time with the wake-up step and wider bias fingers).
 tran 1p 22.6n
 let vda = v(xdut.ca_p)-v(xdut.ca_n)
 let vdb = v(xdut.cb_p)-v(xdut.cb_n)

@@ -229,7 +229,7 @@ at every point, under its 10 uA row.
 
 ![Layout of tiamesh_core](layout.png)
 
-tiamesh_core is 136.66 x 106.10 um (14,500 um2, make layout), drawn with element A on the left,
+tiamesh_core is 136.66 x 101.10 um (13,816 um2, make layout), drawn with element A on the left,
 element B mirrored on the right, and the bias mirror with the interleaved tails and the base-bias
 generator on the axis. Each element's four emitters join midway between its two halves, where
 the tail and the snubber meet them. The tail buses of A and B cross at the axis as mirror images.

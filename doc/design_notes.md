@@ -805,8 +805,10 @@ fourth plan, a tail current fed forward from a beta replica, had been reviewed a
 
 The circuit:
 
-- MR is 120 um (8 fingers of 15 um), so QR and each tail carry about 1.22 times their former
-  current (2.79 mA a tail at tt against 2.28 mA, bias testbench).
+- MR is 120 um in 12 fingers of 10 um, so QR and each tail carry about 1.25 times their former
+  current. It was first drawn as 8 fingers of 15 um (2.79 mA a tail at tt against 2.28 mA, bias
+  testbench), but the kit's lv MOS model is stated for fingers of up to 10 um and gives about
+  2 % less current per um above that, so MR now has MD's finger width.
 - RT, an rppd of 4 x 8 um (about 540 ohm), feeds VB from VCC through MSV, a 40 um PMOS that
   bias_en_n opens in power-down. VB then rises about half as fast as VCC.
 - With part of QREP's current from VCC, VB less one Vbe rises with temperature (review, H1), so
@@ -920,7 +922,7 @@ are clear of the feedback TopMetal1 risers and of R1 and R2, and each follower's
 is within 1 um of its collector riser.
 
 No amplitude control was built (section A supply term in the base bias). RT and MSV sit beside
-MV, so this room is empty, and the core grew by 3.25 um in height only for MR's longer fingers.
+MV, so this room is empty.
 
 ## Layout failures while drawing the generator and the join
 
@@ -1122,3 +1124,79 @@ damps the oscillation (section CI time). In sample 1, gmin at 1e-11 S moved f0 b
 locked phase by 0.05 %, the swing by 0.005 % and peak VCE by 0.6 mV (hand runs of the
 make vce-mismatch decks, extracted core). `make crossings` and `make swing-mismatch` were run
 before this change.
+
+## CI time with the wake-up step and wider bias fingers
+
+Two cuts were tried on commit 4d886e2 (2026-12-20). Neither is kept.
+
+The wake-up testbench runs `tran 1p 22.6n`, which limits the step to 1 ps during the 12 ns
+before core_en. The limit hardly binds there. Each 4 ps sample of the line noise is a
+breakpoint, after which ngspice restarts with a small step, and the tanks ring at f0 under the
+noise, so the steps before core_en have a median of 0.53 ps with either limit (at most 1.0 ps at
+1 ps and 1.26 ps at 4 ps). The noise acts from the start in both runs (about 0.5 mV rms across
+each tank in every nanosecond before core_en). Figures from `signoff sim signoff/tiamesh.toml
+wake --corner tt` (extracted core), with `tran 4p 22.6n` in the second run:
+
+| Limit | Swing at READY (V) | Phase at READY (deg) | READY (ns) | Power (mW) | f0 (GHz) | Noise floor (mV) | Start-up (ns) | Peak VCE (V) |
+|---|---|---|---|---|---|---|---|---|
+| 1 ps | 0.81318 | 0.010829 | 21.608 | 8.9504 | 127.06 | 2.2957 | 1.0458 | 1.3827 |
+| 4 ps | 0.81302 | 0.010842 | 21.609 | 8.9515 | 127.06 | 2.3202 | 1.0456 | 1.3835 |
+
+Every figure agrees within 0.2 % but the noise floor, which moved by 1.1 %. At 85 C the swing at
+READY moved from 0.74782 to 0.74754 V and the rest as little. The two signoff runs (tt and 85 C
+each) took 810 and 776 user CPU seconds, under different loads from other runs on the machine.
+The tt deck of the first run, run by hand at both limits side by side with ngspice's rusage,
+gives the cost without that noise:
+
+| Limit | Accepted time points | Iterations | User CPU (s) |
+|---|---|---|---|
+| 1 ps | 75,060 | 271,845 | 381 |
+| 4 ps | 74,850 | 271,059 | 383 |
+
+The 4 ps limit saves nothing, so the deck stays at 1 ps.
+
+The second cut would have drawn MV, MSV, MPB and MF with half as many fingers of twice the
+width. The kit's lv MOS model is stated valid for 0.15 to 10 um a finger, and all four are at 10
+um already. Above that the model's current per um falls (one finger, tt, 27 C, |VGS| 0.9 V,
+|VDS| 1.0 V):
+
+| Finger width (um) | l = 0.3 um (uA/um) | l = 0.13 um (uA/um) |
+|---|---|---|
+| 10 | 34.54 | 84.60 |
+| 12.5 | 34.37 | 84.31 |
+| 15 | 33.76 | 81.74 |
+| 20 | 27.32 | 60.45 |
+
+Copies of the extracted netlist of the pair run at tt and 0.5 % detune (`signoff sim
+signoff/tiamesh.toml pair --corner tt --samples 0 --at detune=0.005`) were run through that
+run's deck with ngspice and meas/pair.tcl, with the four devices rewritten by a script:
+
+| Netlist | f0 (GHz) | Swing (V) | Phase (deg) | Start-up (ns) | Peak VCE (V) | Tail VCE (V) |
+|---|---|---|---|---|---|---|
+| as extracted | 127.204 | 0.8034 | 0.0152 | 0.712 | 1.4090 | 0.4146 |
+| four devices as half as many 20 um fingers | 127.259 | 0.8087 | 0.0129 | 1.053 | 1.5156 | 0.3830 |
+| four devices as one instance each, ng fingers of 10 um | 127.204 | 0.8035 | 0.0152 | 0.704 | 1.4091 | 0.4146 |
+
+The 20 um fingers leave the model's range and move the bias, so they would change the circuit in
+simulation. They would also need a second well tie above each device, because the tie row under
+it reaches only 20 um up (LU.a). The layout and the schematics stay as drawn.
+
+Most of the time goes into the transistors. ngspice's rusage of the pair run puts 60.3 s of the
+75.8 s of analysis in loading the matrix, and each extracted finger is a PSP instance of its own
+with its own internal nodes (719 equations). With the four devices merged (20 fewer instances,
+659 equations) the matrix load took 49.6 s, with the same 69,300 iterations. In three pairs of
+runs side by side the merged netlist took 17 to 24 % less user CPU time than the netlist as
+extracted (66.3 against 80.1 s in the pair with rusage). Merging every multi-finger device (32
+fewer instances) cut the load to 42.7 s but nearly doubled the factor time (15.1 s against 8.6
+s), so it saved no more. signoff extracts each finger as a device, and simulating merged devices
+would need a netlist written by the project and named in the configuration's `extracted` key.
+The mismatch of a merged device, one draw for all its fingers, would have to be checked against
+the kit's mismatch model first.
+
+MR is drawn with 15 um fingers (120 um in 8), over the model's range, where the model gives 2.3
+% less current per um than at MD's 10 um fingers. The simulated tail current may therefore sit
+about 2 % under what the drawn ratio of MR to MD gives.
+
+MR is now drawn as 12 fingers of 10 um, as MD is. The tail current at tt rose from 2.79 to
+2.92 mA (bias testbench, `signoff sim signoff/tiamesh.toml bias --corner tt`, 2026-12-20), and
+peak VCE at tt, 1.6 V, -20 C from 1.493 to 1.516 V (pair testbench, extracted core).

@@ -18,7 +18,7 @@ T {forty times MSINK: clears kick within a few hundred ps} 600 420 0 0 0.15 0.15
 T {minimum size, only holds pgate at VCC in power-down} -380 -340 0 0 0.15 0.15 {}
 T {unit device, 100 uA; 0.3 um keeps pgate light} -60 -500 0 0 0.15 0.15 {}
 T {about 20 mV drop at 100 uA, tt} -60 -200 0 0 0.15 0.15 {}
-T {120 um in twelve 10 um fingers, as MD's, the lv model's widest: about 290 uA into QR, 2.3 mA a tail. The swing follows the tail current, so this sets 0.55 V at slow HBTs, 85 C, 1.4 V; the generator's supply term keeps peak VCE at 1.6 V under 1.55 V} 240 -500 0 0 0.15 0.15 {}
+T {110 um in eleven 10 um fingers, as MD's, the lv model's widest: about 270 uA into QR, 2.7 mA a tail. The swing follows the tail current, so this sets 0.53 V at slow HBTs, 85 C, 1.4 V; more drives the cores at fast process, 1.6 V, -20 C into saturation, where the HBT model stalls the solver} 240 -500 0 0 0.15 0.15 {}
 T {minimum size, holds the reference node low in power-down} 240 -200 0 0 0.15 0.15 {}
 T {reference instance, same size, current and emitter switch as each tail instance} 240 -50 0 0 0.15 0.15 {}
 T {PMOS follower: the reference node sits one Vbe less a VSG above VSS, about 0.35 V, so QR and the tails share their VCE and the node stays far below VCC at slow_cold} 500 -500 0 0 0.15 0.15 {}
@@ -51,7 +51,7 @@ C {lab_pin.sym} -80 -280 0 1 {name=l9 lab=pgate}
 C {lab_pin.sym} -120 -250 0 0 {name=l10 lab=bias_en_n}
 C {lab_pin.sym} -80 -220 0 1 {name=l11 lab=IREF}
 C {lab_pin.sym} -80 -250 0 1 {name=l12 lab=VCC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MR l=0.3u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MR l=0.3u w=110u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l13 lab=VCC}
 C {lab_pin.sym} 180 -400 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 220 -370 0 1 {name=l15 lab=ref}

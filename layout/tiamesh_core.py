@@ -8,7 +8,7 @@ SIZES = {
     "MPU": dict(kind="pmos", w=1.0, l=0.13, ng=1),
     "MD": dict(kind="pmos", w=40.0, l=0.3, ng=4),
     "MSW": dict(kind="pmos", w=20.0, l=0.13, ng=2),
-    "MR": dict(kind="pmos", w=120.0, l=0.3, ng=12),
+    "MR": dict(kind="pmos", w=110.0, l=0.3, ng=11),
     "MOFF": dict(kind="nmos", w=1.0, l=0.13, ng=1),
     "MF": dict(kind="pmos", w=40.0, l=0.13, ng=4),
     "MPB": dict(kind="pmos", w=60.0, l=0.3, ng=6),

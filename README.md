@@ -73,11 +73,15 @@ corners, and the layout. In short, from `.ci/run` on a clean clone of commit 75d
 - The CI run took 21.9 minutes on 8 cores and 119.7 CPU-minutes, over the 100 CPU-minutes of its
   budget (signoff/pending).
 
-The swing at the slow, hot end needs a tail current that follows what the element needs. The
-swing is proportional to the tail current at every corner, but the swing per unit of current
-differs by a factor of two between slow HBTs at 85 C and fast ones at -20 C. Three plans for a
-shared amplitude control were reviewed before design work and none is built yet
-(doc/design_review.rst, doc/design_notes.md).
+The swing is proportional to the tail current, and the swing per unit of current differs by a
+factor of two between slow HBTs at 85 C and fast ones at -20 C. The smallest swing is at 1.4 V,
+and peak VCE matters only at 1.6 V, so the tails carry enough current for the swing at 1.4 V and
+the base bias has a supply term: VB, and with it each element's emitter node, rises about half
+as fast as VCC, which keeps peak VCE at 1.6 V about 0.1 V lower than a fixed VB. Five plans were
+reviewed before design work; a shared amplitude loop and a beta-replica tail were not built
+(doc/design_review.rst, doc/design_notes.md). The specification describes the generator as VB
+at one Vbe plus 0.3 V; that holds at 1.4 V and slow, -20 C, and VB is higher at higher supply
+(datasheet, Blocks).
 
 The schematic, which has no wire loads now that the core is drawn, misses rows that the extracted
 core meets (`signoff sim signoff/tiamesh.toml BENCH --schematic`, 2026-12-20, before the emitter

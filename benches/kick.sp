@@ -48,8 +48,10 @@ Ghold_b cb_p cb_n tank 0 {drive_amp*(1k + tank_r)/tank_r}
 * START-UP NOISE
 .include $ROOT/benches/startup_noise.spice
 
-* The trapezoidal rule at 0.25 ps, as in the pair testbench (design notes, section CI time).
-.options method=trap reltol=1e-4 rshunt=1e12
+* Gear at 0.25 ps. The held antiphase state saturates the cores at fast_hot, where the
+* trapezoidal rule stopped on a timestep too small in a core HBT; at tt both methods give the
+* same phase after the kick (design notes, section The kick stopped at fast_hot).
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -459,10 +459,10 @@ reviewed below as the fifth plan.
        10 seeds. No fixed current serves both ends.
      - serious
      - The swing binds only at 1.4 V and peak VCE only at 1.6 V, and peak VCE falls one for
-       one as VB rises. MR is 120 um (tails about 1.22 times the former current) and VB has a
+       one as VB rises. MR is 110 um (tails about 1.17 times the former current) and VB has a
        supply term from VCC through RT, so peak VCE at 1.6 V is about 0.1 V lower (design
        notes, A supply term in the base bias). Five plans were reviewed (below); the fifth is
-       built.
+       built. The swing at slow process, 1.4 V, 85 C misses the 0.55 V budget (H4).
      - rows swing_hot and function_hot, make crossings, make swing-mismatch, make vce-mismatch
    * - D2
      - The detune scaled all of B's lines, feedback lines and stub included, so it detuned B's
@@ -698,3 +698,12 @@ The fifth, a larger tail current with a supply term in the base bias (H1 to H3),
      - minor
      - MSV is 40 um at 0.13 um, about 30 ohm against RT's 540 ohm, and opens in power-down.
      - ``pd`` idle_ua (row pd_current)
+   * - H4
+     - Left undecided by the reading of the fifth plan, and found in the CI run: with the
+       larger current the cores' base-collector junctions reach 0.62 V forward at fast process,
+       1.6 V, -20 C, and the pair testbench stopped there on a timestep too small.
+     - serious
+     - MR is 110 um rather than 120 um, which keeps the junctions at 0.56 V and the swing at
+       slow process, 1.4 V, 85 C near 0.53 V, under the 0.55 V budget (design notes, The cores
+       saturated at fast process, 1.6 V, -20 C).
+     - ``pair`` vce_peak at fast_hot, 1.6 V, -20 C (row vce_peak), make vce-mismatch

@@ -805,10 +805,11 @@ fourth plan, a tail current fed forward from a beta replica, had been reviewed a
 
 The circuit:
 
-- MR is 120 um in 12 fingers of 10 um, so QR and each tail carry about 1.25 times their former
-  current. It was first drawn as 8 fingers of 15 um (2.79 mA a tail at tt against 2.28 mA, bias
-  testbench), but the kit's lv MOS model is stated for fingers of up to 10 um and gives about
-  2 % less current per um above that, so MR now has MD's finger width.
+- MR is 110 um in 11 fingers of 10 um, so QR and each tail carry about 1.17 times their former
+  current (2.68 mA a tail at tt against 2.28 mA, bias testbench). It was first drawn as 8
+  fingers of 15 um (2.79 mA), but the kit's lv MOS model is stated for fingers of up to 10 um,
+  and then as 12 fingers of 10 um (2.92 mA), which drove the cores into saturation at fast
+  process, 1.6 V, -20 C (section The cores saturated at fast process, 1.6 V, -20 C).
 - RT, an rppd of 4 x 8 um (about 540 ohm), feeds VB from VCC through MSV, a 40 um PMOS that
   bias_en_n opens in power-down. VB then rises about half as fast as VCC.
 - With part of QREP's current from VCC, VB less one Vbe rises with temperature (review, H1), so
@@ -834,6 +835,49 @@ describes the generator, and higher elsewhere; the datasheet states this departu
 xschem returned status 10 on the new generator schematic while the symbol's bias_en_n pin was
 declared as an input and the schematic's as an inout pin, and wrote the netlist anyway. Both are
 now inout, as the generator's other pins are.
+
+## The cores saturated at fast process, 1.6 V, -20 C
+
+With MR at 120 um the CI run of commit 17eebff (2026-12-20) stopped in the pair testbench at
+fast_hot, 1.6 V, -20 C on a timestep too small in core HBT X91 (element B, cb_n), as one
+mismatch sample had with MR at 8 fingers of 15 um. A hand copy of that run's deck with the bases
+saved showed why: the swing there is 1.06 V, and at the collector trough each core's
+base-collector junction is 0.62 V forward, so the cores saturate and the kit's HBT model leaves
+the trapezoidal rule no step that converges. Lowering VB does little, because the swing grows
+into the room, and the tail current sets how deep the cores go (hand copies of the same deck,
+extracted core, ideal currents in the core's netlist, trapezoidal rule):
+
+| Change at fast process, 1.6 V, -20 C | Base-collector peak (V) | Swing (V) | Peak VCE (V) |
+|---|---|---|---|
+| MR 120 um (Gear method, to get past the stop) | 0.617 | 1.058 | 1.499 |
+| VB 30 mV lower | 0.613 | 1.066 | 1.510 |
+| VB 60 mV lower | 0.603 | 1.069 | 1.524 |
+| 20 uA out of the reference node (-7 %) | 0.588 | 1.019 | 1.484 |
+| 40 uA out (-14 %) | 0.547 | 0.969 | 1.471 |
+| 60 uA out (-21 %) | 0.502 | 0.915 | 1.457 |
+| MR 110 um (one finger fewer) | 0.564 | 0.988 | 1.475 |
+
+The Gear method runs through it but moves the locked phase by 17 to 60 % at tt and slow 85 C,
+which the model's ratio row reads. MR is now 110 um: the cores stay 0.56 V from saturation at
+the fast, cold end, and the swing at slow process, 1.4 V, 85 C falls from 0.588 to 0.530 V
+(hand run of the same kind), under the 0.55 V budget and over the 0.5 V row. A tail current
+that falls as the supply rises would serve both ends; it is not built.
+
+## The kick stopped at fast_hot
+
+The CI run of commit 6a3556f (2026-12-20) stopped in the kick testbench at fast_hot at 0.83 ns,
+while the 48 mA drive holds the elements in antiphase, on a timestep too small in core HBT X90.
+The held state drives the cores harder than the free-running pair, and VB at fast_hot is now
+about 0.17 V higher. The same deck ran to its end with the Gear method and not with gmin at
+1e-11 S. The kick testbench now uses Gear at its 0.25 ps step. Hand copies of the CI run's tt
+deck (extracted core) give the same result with either method:
+
+| Method, tt | Phase after the kick (deg) | Phase at release (deg) | Swing of A, B at release (V) |
+|---|---|---|---|
+| trapezoidal (CI run) | 0.013127 | 189.45 | 1.154, 1.088 |
+| Gear | 0.013124 | 189.71 | 1.151, 1.088 |
+
+At fast_hot with Gear the phase after the kick is 0.0137 deg, released near 196 deg.
 
 ## Base-bias generator drawn on the axis
 
@@ -1197,6 +1241,6 @@ MR is drawn with 15 um fingers (120 um in 8), over the model's range, where the 
 % less current per um than at MD's 10 um fingers. The simulated tail current may therefore sit
 about 2 % under what the drawn ratio of MR to MD gives.
 
-MR is now drawn as 12 fingers of 10 um, as MD is. The tail current at tt rose from 2.79 to
-2.92 mA (bias testbench, `signoff sim signoff/tiamesh.toml bias --corner tt`, 2026-12-20), and
-peak VCE at tt, 1.6 V, -20 C from 1.493 to 1.516 V (pair testbench, extracted core).
+MR was then drawn as 12 fingers of 10 um, as MD is, and the tail current at tt rose from 2.79
+to 2.92 mA (bias testbench, `signoff sim signoff/tiamesh.toml bias --corner tt`, 2026-12-20).
+It is now 11 fingers (section The cores saturated at fast process, 1.6 V, -20 C).

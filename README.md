@@ -44,34 +44,32 @@ within a gate delay.
 Every figure, with its corners, its source (the real-number model, the schematic or the
 capacitance-extracted layout) and the run that made it, is in the [datasheet](doc/datasheet.md),
 with the wake-up, the locked phase against detune, f0 and swing against temperature, the crossed
-corners, and the layout. In short, from `.ci/run` on a clean clone of commit 75d371d
+corners, and the layout. In short, from `.ci/run` on a clean clone of commit 11ff1e0
 (2026-12-20):
 
-- `signoff run signoff/tiamesh.toml` ends SIGNOFF OPEN. 32 of its 35 rows are met, every one on
-  extracted layouts: the drawn core now holds the base-bias generator, and the kit's logic cells
-  are extracted from their own layouts. The rows that are not met stand in signoff/pending with
-  their figures: the locked phase over the closed form (+0.415 against 0.7 to 1.3, now with the
-  closed form's sign, on a detune that loads one tank) and the swing at slow process, 1.4 V,
-  85 C (0.430 V in the pair, 0.437 V at READY, against 0.5 V). Its two planted faults are caught:
-  element B's taps crossed (model_ready) and a one-stage PD release synchroniser
-  (sequencer_icarus).
+- `signoff run signoff/tiamesh.toml` ends SIGNOFF OPEN. 34 of its 35 rows are met, every one on
+  extracted layouts. The row that is not met stands in signoff/pending with its figure: the
+  locked phase over the closed form (+0.460 against 0.7 to 1.3, on a detune that loads one
+  tank). Its two planted faults are caught: element B's taps crossed (model_ready) and a
+  one-stage PD release synchroniser (sequencer_icarus).
 - `signoff run signoff/tiamesh_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match,
   capacitance-only extraction, the swing of the core alone at three corners, and two planted
   faults caught by LVS (a tail emitter strap left off, and the generator's decoupling capacitor
   entered a hundred times too large in the schematic).
-- At the three corners the pair runs at 125.6 to 129.1 GHz with 0.549 to 0.751 V of swing over a
-  settled window, a locked phase of at most 0.015 deg at 0.5 % detune (0.195 deg over ten
-  mismatch seeds), peak VCE of at most 1.543 V at 1.6 V, 7.47 mW at tt and 4.56 uA in
-  power-down at fast_hot. PD to READY is 21.6 ns in the transistor wake-up and at most 29.9 ns
-  with the model over the clock phase.
+- At the three corners the pair runs at 125.7 to 128.9 GHz with 0.653 to 0.879 V of swing over a
+  settled window (0.530 V at slow process, 1.4 V, 85 C), a locked phase of at most 0.015 deg at
+  0.5 % detune (0.141 deg over ten mismatch seeds), peak VCE of at most 1.510 V at 1.6 V,
+  8.65 mW at tt and 4.63 uA in power-down at fast_hot. PD to READY is 21.6 ns in the transistor
+  wake-up and at most 29.9 ns with the model over the clock phase.
 - The real-number model (rtl/tiamesh_pair_model.sv) takes its parameters from block runs at
-  each corner and gives +0.0085 deg at 0.5 % detune at tt against +0.0103 deg from the
-  transistors, a ratio of 0.83.
+  each corner and gives +0.0088 deg at 0.5 % detune at tt against +0.0110 deg from the
+  transistors, a ratio of 0.801 against the row's 0.8.
 - The sequencer passes its self-checking testbench in Icarus and Verilator with no failure and
   its reset test with no unknown output, and routes through the stock OpenROAD flow with no
   violation, 7.328 ns of setup slack and 0.137 ns of hold slack.
-- The CI run took 21.9 minutes on 8 cores and 119.7 CPU-minutes, over the 100 CPU-minutes of its
-  budget (signoff/pending).
+- The CI run took 35.6 minutes and 150.3 CPU-minutes on 8 cores with make crossings running
+  beside it, so both figures read high; the last CI run without other load (commit 75d371d) took
+  21.9 minutes and 119.7 CPU-minutes, over the 100 CPU-minutes of its budget (signoff/pending).
 
 The swing is proportional to the tail current, and the swing per unit of current differs by a
 factor of two between slow HBTs at 85 C and fast ones at -20 C. The smallest swing is at 1.4 V,
@@ -81,7 +79,10 @@ as fast as VCC, which keeps peak VCE at 1.6 V about 0.1 V lower than a fixed VB.
 reviewed before design work; a shared amplitude loop and a beta-replica tail were not built
 (doc/design_review.rst, doc/design_notes.md). The specification describes the generator as VB
 at one Vbe plus 0.3 V; that holds at 1.4 V and slow, -20 C, and VB is higher at higher supply
-(datasheet, Blocks).
+(datasheet, Blocks). The fixed tail current still leaves the swing at slow process, 1.4 V,
+85 C under its 0.55 V budget (0.530 V), while at 1.6 V with fast HBTs the cores reach
+saturation at the collector trough, where one of the 24 crossed corners stops the simulator
+(signoff/pending, crossing_saturation).
 
 The schematic, which has no wire loads now that the core is drawn, misses rows that the extracted
 core meets (`signoff sim signoff/tiamesh.toml BENCH --schematic`, 2026-12-20, before the emitter

@@ -85,55 +85,58 @@ oscillation stops within a few tenths of a nanosecond.
 
 ## Electrical characteristics
 
-The runs named below are: the CI run, `.ci/run` on a clean clone of commit 75d371d
+The runs named below are: the CI run, `.ci/run` on a clean clone of commit 11ff1e0
 (2026-12-20), whose testbenches are those of signoff/tiamesh.toml; make crossings, make
-swing-mismatch and make vce-mismatch, recorded the same day on commit dabd253 with the same
-design and pair testbench; and make temperature and make model-detune, recorded on commit
-commit 4381b84. Min and max are over tt, slow_cold and fast_hot, and typical is tt, unless the
-conditions say otherwise. Element B's detune is a capacitance at one tank's collectors, set at
-each corner so that the elements' free-running frequencies differ by the stated amount.
+swing-mismatch and make vce-mismatch, recorded the same day on the same design; and make
+model-detune, recorded on commit 4381b84 before the supply term. Min and max are over tt,
+slow_cold and fast_hot, and typical is tt, unless the conditions say otherwise. Element B's
+detune is a capacitance at one tank's collectors, set at each corner so that the elements'
+free-running frequencies differ by the stated amount.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Oscillation frequency f0 | 0.5 % detune | 125.64 | 127.29 | 129.13 | GHz | extracted | CI run, pair |
-| Differential swing, peak, smaller element | 0.5 % detune, settled window | 0.549 | 0.652 | 0.751 | V | extracted | CI run, pair |
-| Differential swing, peak, smaller element | slow process, 1.4 V, 85 C | | 0.430 | | V | extracted | CI run, pair (under the 0.5 V row) |
-| Locked phase of B against A | 0.5 % detune, largest over 20-cycle windows | 0.0096 | 0.0147 | 0.0147 | deg | extracted | CI run, pair |
-| Locked phase | +1 % and -1 % detune | 0.0189 | | 0.0272 | deg | extracted | CI run, pair |
-| Locked phase | 0.5 % detune, 10 mismatch seeds at tt | 0.042 | | 0.195 | deg | extracted | CI run, pair |
-| Locked phase over the closed form | +-1 % differenced, tt | | 0.415 | | | extracted | CI run, coupling (under the 0.7 to 1.3 row) |
-| The same with B's lines scaled, as before | +-1 % differenced, tt | | -0.903 | | | extracted | CI run, coupling (no row) |
-| Realised offset over set detune | each element alone, taps open | 0.994 | 0.996 | 0.998 | | extracted | CI run, coupling |
-| Rtank at one collector, V1^2/2P1 | locked, zero detune | 181 | 192 | 202 | ohm | extracted | CI run, coupling |
-| Loaded Q | | 8.4 | 9.3 | 10.4 | | extracted | CI run, coupling |
-| (Z0/Rtank)^2, Z0 = 30 ohm | | 0.0220 | 0.0245 | 0.0274 | | extracted | CI run, coupling |
-| Phase after an out-of-phase kick | released near 186 to 191 deg | 0.0108 | 0.0127 | 0.0137 | deg | extracted | CI run, kick |
-| Start-up, core_en to swing within 1 dB | | 0.59 | 0.74 | 0.88 | ns | extracted | CI run, pair |
-| Peak VCE of a core HBT | 1.6 V, -20 C and 85 C | 1.457 | | 1.543 | V | extracted | CI run, pair |
-| Tail VCE, mean over the locked window | slow_cold | 0.304 | | | V | extracted | CI run, pair (instantaneous minimum 0.289 V) |
-| Second-harmonic power at the common node | into 50 ohm | -25.2 | -22.7 | -20.9 | dBm | extracted | CI run, harmonic |
-| Swing at READY, smaller element | wake-up from PD | 0.559 | 0.660 | 0.760 | V | extracted | CI run, wake |
-| Phase at READY | 0.5 % detune | 0.0090 | 0.0096 | 0.0102 | deg | extracted | CI run, wake |
-| Start-up inside the wake-up, from core_en | | 0.58 | 0.74 | 1.22 | ns | extracted | CI run, wake |
-| Peak VCE inside the wake-up | each corner's supply and temperature | 1.279 | 1.399 | 1.523 | V | extracted | CI run, wake |
-| Supply power, locked and ready | VCC and VDD | 6.58 | 7.47 | 8.29 | mW | extracted | CI run, wake |
-| Power-down current, CLK running | fast_hot, routed sequencer cells | | | 4.56 | uA | extracted core, routed cells | CI run, pd |
-| Bias settling from bias_en, VB and the tails' base line within 1 % | core_en 10 ns after bias_en | 5.31 | 5.31 | 7.31 | ns | extracted | CI run, bias |
-| Tail current settling after core_en | | 2.93 | 3.40 | 3.85 | ns | extracted | CI run, bias |
-| Tail overshoot for a 5 % IREF step | | 0.012 | 0.014 | 0.014 | % | extracted | CI run, bias |
-| Beta-helper loop phase margin | | 78.0 | 78.1 | 79.2 | deg | extracted | CI run, loop |
+| Oscillation frequency f0 | 0.5 % detune | 125.65 | 127.21 | 128.89 | GHz | extracted | CI run, pair |
+| Differential swing, peak, smaller element | 0.5 % detune, settled window | 0.653 | 0.770 | 0.879 | V | extracted | CI run, pair |
+| Differential swing, peak, smaller element | slow process, 1.4 V, 85 C | | 0.530 | | V | extracted | CI run, pair |
+| Locked phase of B against A | 0.5 % detune, largest over 20-cycle windows | 0.0102 | 0.0147 | 0.0147 | deg | extracted | CI run, pair |
+| Locked phase | +1 % and -1 % detune | 0.0205 | | 0.0273 | deg | extracted | CI run, pair |
+| Locked phase | 0.5 % detune, 10 mismatch seeds at tt | 0.011 | | 0.141 | deg | extracted | CI run, pair |
+| Locked phase over the closed form | +-1 % differenced, tt | | 0.460 | | | extracted | CI run, coupling (under the 0.7 to 1.3 row) |
+| The same with B's lines scaled, as before | +-1 % differenced, tt | | -0.941 | | | extracted | CI run, coupling (no row) |
+| Realised offset over set detune | each element alone, taps open | 0.998 | 1.002 | 1.002 | | extracted | CI run, coupling |
+| Rtank at one collector, V1^2/2P1 | locked, zero detune | 182 | 192 | 202 | ohm | extracted | CI run, coupling |
+| Loaded Q | | 8.4 | 9.2 | 10.2 | | extracted | CI run, coupling |
+| (Z0/Rtank)^2, Z0 = 30 ohm | | 0.0221 | 0.0245 | 0.0273 | | extracted | CI run, coupling |
+| Phase after an out-of-phase kick | released near 186 to 196 deg | 0.0131 | 0.0131 | 0.0153 | deg | extracted | CI run, kick (Gear method) |
+| Start-up, core_en to swing within 1 dB | | 0.58 | 0.71 | 0.91 | ns | extracted | CI run, pair |
+| Peak VCE of a core HBT | 1.6 V, -20 C and 85 C | 1.406 | | 1.510 | V | extracted | CI run, pair |
+| Tail VCE, mean over the locked window | slow_cold | 0.301 | | | V | extracted | CI run, pair (instantaneous minimum 0.283 V) |
+| Second-harmonic power at the common node | into 50 ohm | -23.3 | -21.1 | -19.6 | dBm | extracted | CI run, harmonic |
+| Swing at READY, smaller element | wake-up from PD | 0.664 | 0.779 | 0.888 | V | extracted | CI run, wake |
+| Swing at READY, smaller element | slow process, 1.4 V, 85 C | | 0.535 | | V | extracted | CI run, wake |
+| Phase at READY | 0.5 % detune | 0.0106 | 0.0106 | 0.0132 | deg | extracted | CI run, wake |
+| Start-up inside the wake-up, from core_en | | 0.56 | 1.02 | 1.33 | ns | extracted | CI run, wake |
+| Peak VCE inside the wake-up | each corner's supply and temperature | 1.319 | 1.375 | 1.414 | V | extracted | CI run, wake |
+| Supply power, locked and ready | VCC and VDD | 7.48 | 8.65 | 9.88 | mW | extracted | CI run, wake |
+| Power-down current, CLK running | fast_hot, routed sequencer cells | | | 4.63 | uA | extracted core, routed cells | CI run, pd |
+| VB | 1.4 V at slow_cold, 1.5 V at tt, 1.6 V at fast_hot | 1.196 | 1.225 | 1.247 | V | extracted | CI run, bias |
+| Tail current, each element | | 2.54 | 2.68 | 2.78 | mA | extracted | CI run, bias |
+| Bias settling from bias_en, VB and the tails' base line within 1 % | core_en 10 ns after bias_en | 4.21 | 4.75 | 5.53 | ns | extracted | CI run, bias |
+| Tail current settling after core_en | | 3.33 | 3.51 | 3.76 | ns | extracted | CI run, bias |
+| Tail overshoot for a 5 % IREF step | | 0.005 | 0.009 | 0.013 | % | extracted | CI run, bias |
+| Beta-helper loop phase margin | | 78.4 | 78.4 | 79.5 | deg | extracted | CI run, loop |
 | PD falling to READY | PD 1.5 ns before a clock edge | 21.60 | 21.61 | 21.63 | ns | extracted, RTL in co-simulation | CI run, wake |
 | PD falling to READY | PD anywhere in the clock cycle | | 29.9 | 29.9 | ns | model and RTL | CI run, model |
-| Model against transistors, locked phase | 0.5 % detune, tt | | 0.0018 | | deg | model and extracted | CI run, model |
-| Model's locked phase over the transistors' | 0.5 % detune, tt | | 0.83 | | | model and extracted | CI run, model |
+| Model against transistors, locked phase | 0.5 % detune, tt | | 0.0022 | | deg | model and extracted | CI run, model |
+| Model's locked phase over the transistors' | 0.5 % detune, tt | | 0.80 | | | model and extracted | CI run, model (0.8009 against its 0.8 floor) |
 | Sequencer setup slack | slow_1p35V_125C and fast_1p65V_m40C, 100 MHz, 5 % derate | 7.328 | | | ns | routed | CI run, flow |
 | Sequencer hold slack | same | 0.137 | | | ns | routed | CI run, flow |
 | Sequencer routing violations | | | 0 | | | routed | CI run, flow |
 
-At tt the model takes f0 127.05 and 127.71 GHz for A and B alone (0.517 % apart), 0.638 V of
-swing, a start-up rate of 33.8 per ns, Q 9.91, Rtank 191 ohm, an amplitude stiffness of
-3.40 mS/V and 2.56 GHz/V of frequency against swing. Its locked phase is +0.0085 deg against
-+0.0103 deg from the transistors. The sequencer's testbench around the model finds no failure in
+At tt the model takes f0 126.98 and 127.63 GHz for A and B alone (0.511 % apart), 0.741 V of
+swing, start-up rates of 33.2 and 36.0 per ns, Q 9.85, Rtank 191 ohm, an amplitude stiffness of
+3.10 mS/V and 2.08 GHz/V of frequency against swing. Its locked phase is +0.0088 deg against
++0.0110 deg from the transistors. The sequencer's testbench around the model finds no failure in
 Icarus or Verilator, and its reset test no unknown output (CI run, logic).
 
 ## Wake-up
@@ -149,9 +152,9 @@ moves PD across the clock cycle, and its worst case, PD falling just after a ris
 | Event | Time after PD falls | Source |
 |---|---|---|
 | bias_en high | gate delay | logic |
-| bias settled within 1 % | 7.31 ns at most | bias testbench, extracted core |
+| bias settled within 1 % | 5.53 ns at most | bias testbench, extracted core |
 | core_en high | second gated rising edge, 11.5 ns in the wake testbench | wake testbench |
-| both swings within 1 dB | 1.22 ns at most after core_en | wake testbench |
+| both swings within 1 dB | 1.33 ns at most after core_en | wake testbench |
 | READY high | third gated rising edge, 21.6 ns in the wake testbench, 29.9 ns worst with the model | wake and model testbenches |
 
 ## Locked phase against detune
@@ -160,8 +163,9 @@ moves PD across the clock cycle, and its worst case, PD falling just after a ris
 
 The locked phase of B against A at tt, from the transistors (extracted core) and from the
 real-number model, with the closed form 2 arctan(dw/w0 Q Z0^2 tan^2(pi/8) / Rtank^2) beside
-them (make model-detune, commit 4381b84, eight detunes; zero detune is left out because both phases
-there are the testbenches' floor). The detune loads one tank at its collectors, so the faster
+them (make model-detune, commit 4381b84, before the supply term and the larger tail current, and
+not rerun since; eight detunes; zero detune is left out because both phases there are the
+testbenches' floor). The detune loads one tank at its collectors, so the faster
 element leads, as the closed form says, but the transistors lock at about 0.4 of its phase: the
 join of the lossy lumped lines takes about half the phase that the closed form's ideal stubs give
 (design notes, Closed form on the tank detune: three attempts). The model takes every parameter
@@ -174,56 +178,56 @@ B's tank carries the load; only +0.5 % is held by a row (model_ratio).
 ![f0 and swing against temperature](temperature.png)
 
 f0 and the swing of the smaller element at typical process over temperature at 1.4, 1.5 and
-1.6 V (make temperature, commit 4381b84, pair testbench at 0.5 % detune). From -20 C to 85 C the
-swing falls by about 0.1 V at every supply (0.667 to 0.573 V at 1.4 V) and f0 by about 0.85 GHz.
-At slow process the same fall puts the swing under 0.5 V at 1.4 V and 85 C, which stays open
-(below).
+1.6 V (make temperature, commit 11ff1e0, 2026-12-20, pair testbench at 0.5 % detune, extracted
+core). From -20 C to 85 C the swing falls by 0.11 to 0.12 V at every supply (0.787 to 0.680 V at
+1.4 V) and f0 by about 1.0 GHz. At slow process, 1.4 V, 85 C the swing is 0.530 V (CI run).
 
 ## Mismatch
 
 Over 10 fixed seeds of local mismatch at tt with 0.5 % detune (CI run), the locked phase lies
-between 0.042 and 0.195 deg. At slow_cold (make swing-mismatch, commit 11a2f48) the swing of the
-smaller element lies between 0.615 and 0.745 V, and at fast process, 1.6 V, -20 C (make
-vce-mismatch, the same design with the pair testbench's gmin at 1e-11 S) peak VCE lies between
-1.463 and 1.503 V. The 100-seed run at tt
+between 0.011 and 0.141 deg. At slow_cold (make swing-mismatch, commit 11ff1e0) the swing of the
+smaller element lies between 0.582 and 0.726 V, and at fast process, 1.6 V, -20 C (make
+vce-mismatch, the same commit) peak VCE lies between 1.447 and 1.500 V. The 100-seed run at tt
 (make mismatch) was last recorded before the emitter join and the tank detune (worst locked
 phase 0.192 deg, smallest swing 0.525 V).
 
 ## Crossed corners
 
 Every process corner with res, cap and hbt at both extremes, at both supplies and both
-temperature ends (make crossings, commit 4d886e2, 2026-12-20, with the bias points of fast_passives_slow
-rerun on commit 11a2f48 after the loop testbench's fix, extracted core, pair at 0.5 %
-detune). Every row holds at all 24 points, and so do the design budgets of a swing of at least
-0.55 V and peak VCE of at most 1.55 V at 1.6 V. The power-down current's budget of 3 uA is missed
-at every point, under its 10 uA row.
+temperature ends (make crossings, commit 11ff1e0, 2026-12-20, extracted core, pair at 0.5 %
+detune). Every row holds wherever the pair testbench ran to its end. Its run at ss with bcs
+passives and HBTs, 1.6 V, 85 C stopped on a timestep too small, because the cores saturate
+there; a hand run of the same deck with the Gear method gave a swing of 0.840 V and peak VCE of
+1.443 V (design notes, Crossed corners at 24 points). "(budget)" marks a swing under the design
+budget of 0.55 V; peak VCE stays under its 1.55 V budget. The power-down current's budget of
+3 uA is missed at every point, under its 10 uA row.
 
 | Corner | Temp (C) | VDD (V) | swing (V) | vce_peak (V) | f0 (GHz) | startup (ns) | tail_headroom (V) | bias_settle (ns) | bias_margin (deg) | pd_current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fast_hot | -20.0 | 1.4 | 0.9484 | 1.345 | 129.5 | 0.899 | 0.4259 | 6.45 | 78.77 | 3.404 |
-| fast_hot | -20.0 | 1.6 | 1.023 | 1.482 | 129.6 | 0.7751 | 0.5483 | 6.5 | 78.14 | 3.964 |
-| fast_hot | 85.0 | 1.4 | 0.8555 | 1.314 | 128.6 | 0.6296 | 0.4148 | 5.54 | 79.12 | 3.967 |
-| fast_hot | 85.0 | 1.6 | 0.9164 | 1.447 | 128.9 | 0.574 | 0.5337 | 5.75 | 78.63 | 4.626 |
-| fast_passives_slow | -20.0 | 1.4 | 0.7171 | 1.349 | 125.6 | 0.7677 | 0.3081 | 5.24 | 80.03 | 3.404 |
-| fast_passives_slow | -20.0 | 1.6 | 0.7784 | 1.485 | 125.8 | 0.6747 | 0.4226 | 5.43 | 79.55 | 3.966 |
-| fast_passives_slow | 85.0 | 1.4 | 0.5856 | 1.282 | 124.5 | 0.9289 | 0.2973 | 5.18 | 80.32 | 3.966 |
-| fast_passives_slow | 85.0 | 1.6 | 0.6363 | 1.409 | 124.8 | 0.821 | 0.4089 | 5.3 | 79.96 | 4.624 |
-| slow_cold | -20.0 | 1.4 | 0.6806 | 1.343 | 125.6 | 0.8818 | 0.3008 | 4.43 | 79.62 | 3.206 |
-| slow_cold | -20.0 | 1.6 | 0.7435 | 1.484 | 125.8 | 0.7562 | 0.4166 | 4.09 | 78.7 | 3.68 |
-| slow_cold | 85.0 | 1.4 | 0.5587 | 1.283 | 124.6 | 1.049 | 0.2912 | 4.88 | 80.04 | 3.239 |
-| slow_cold | 85.0 | 1.6 | 0.6098 | 1.418 | 124.8 | 0.8981 | 0.4043 | 4.79 | 79.32 | 3.733 |
-| slow_passives_fast | -20.0 | 1.4 | 0.9097 | 1.338 | 129.5 | 1.079 | 0.4167 | 4.51 | 78.32 | 3.206 |
-| slow_passives_fast | -20.0 | 1.6 | 0.9847 | 1.495 | 129.7 | 0.9185 | 0.5398 | 4.74 | 77.19 | 3.68 |
-| slow_passives_fast | 85.0 | 1.4 | 0.8249 | 1.313 | 128.7 | 0.7451 | 0.4061 | 4.64 | 78.85 | 3.239 |
-| slow_passives_fast | 85.0 | 1.6 | 0.8857 | 1.457 | 128.9 | 0.6708 | 0.5259 | 5 | 77.92 | 3.733 |
-| typical_passives_fast | -20.0 | 1.4 | 0.9294 | 1.34 | 129.5 | 1.012 | 0.4222 | 5.62 | 78.25 | 3.287 |
-| typical_passives_fast | -20.0 | 1.6 | 1.003 | 1.481 | 129.6 | 0.8535 | 0.5448 | 5.84 | 77.34 | 3.788 |
-| typical_passives_fast | 85.0 | 1.4 | 0.8399 | 1.319 | 128.6 | 0.7087 | 0.4116 | 5.02 | 78.61 | 3.424 |
-| typical_passives_fast | 85.0 | 1.6 | 0.9001 | 1.443 | 128.9 | 0.6064 | 0.5307 | 5.36 | 77.88 | 3.971 |
-| typical_passives_slow | -20.0 | 1.4 | 0.6989 | 1.346 | 125.6 | 0.8265 | 0.3051 | 4.59 | 79.57 | 3.287 |
-| typical_passives_slow | -20.0 | 1.6 | 0.7603 | 1.483 | 125.8 | 0.7203 | 0.4202 | 4.5 | 78.84 | 3.788 |
-| typical_passives_slow | 85.0 | 1.4 | 0.5716 | 1.28 | 124.5 | 0.9862 | 0.2954 | 4.91 | 79.88 | 3.423 |
-| typical_passives_slow | 85.0 | 1.6 | 0.6222 | 1.409 | 124.8 | 0.8567 | 0.4076 | 4.98 | 79.33 | 3.971 |
+| fast_hot | -20.0 | 1.4 | 0.9176 | 1.339 | 129.5 | 0.8991 | 0.4245 | 6.33 | 78.67 | 3.404 |
+| fast_hot | -20.0 | 1.6 | 0.9879 | 1.475 | 129.7 | 0.7752 | 0.5458 | 6.38 | 78.09 | 3.966 |
+| fast_hot | 85.0 | 1.4 | 0.8214 | 1.305 | 128.6 | 0.6298 | 0.4143 | 5.31 | 79.06 | 3.967 |
+| fast_hot | 85.0 | 1.6 | 0.8786 | 1.436 | 128.9 | 0.5819 | 0.5323 | 5.53 | 78.61 | 4.625 |
+| fast_passives_slow | -20.0 | 1.4 | 0.689 | 1.343 | 125.6 | 0.7601 | 0.309 | 4.81 | 79.92 | 3.403 |
+| fast_passives_slow | -20.0 | 1.6 | 0.7474 | 1.476 | 125.8 | 0.683 | 0.4232 | 4.99 | 79.47 | 3.966 |
+| fast_passives_slow | 85.0 | 1.4 | 0.5564 | 1.271 | 124.5 | 0.9291 | 0.3008 | 4.89 | 80.24 | 3.965 |
+| fast_passives_slow | 85.0 | 1.6 | 0.605 | 1.395 | 124.8 | 0.8293 | 0.4121 | 4.99 | 79.91 | 4.624 |
+| slow_cold | -20.0 | 1.4 | 0.6531 | 1.361 | 125.7 | 0.9145 | 0.3015 | 4.21 | 79.5 | 3.206 |
+| slow_cold | -20.0 | 1.6 | 0.7132 | 1.51 | 125.8 | 0.8992 | 0.4171 | 3.83 | 78.64 | 3.68 |
+| slow_cold | 85.0 | 1.4 | 0.5297 (budget) | 1.273 | 124.6 | 1.058 | 0.2947 | 4.65 | 79.95 | 3.238 |
+| slow_cold | 85.0 | 1.6 | 0.5787 | 1.406 | 124.8 | 0.9063 | 0.4074 | 4.52 | 79.29 | 3.733 |
+| slow_passives_fast | -20.0 | 1.4 | | | | | | 4.32 | 78.23 | 3.206 |
+| slow_passives_fast | -20.0 | 1.6 | | | | | | 4.43 | 77.15 | 3.68 |
+| slow_passives_fast | 85.0 | 1.4 | | | | | | 4.47 | 78.77 | 3.238 |
+| slow_passives_fast | 85.0 | 1.6 | | | | | | 4.76 | 77.91 | 3.733 |
+| typical_passives_fast | -20.0 | 1.4 | 0.8969 | 1.348 | 129.5 | 0.9818 | 0.4197 | 5.4 | 78.17 | 3.287 |
+| typical_passives_fast | -20.0 | 1.6 | 0.9667 | 1.484 | 129.7 | 0.8221 | 0.5413 | 5.65 | 77.3 | 3.788 |
+| typical_passives_fast | 85.0 | 1.4 | 0.8049 | 1.31 | 128.7 | 0.717 | 0.4107 | 4.8 | 78.56 | 3.423 |
+| typical_passives_fast | 85.0 | 1.6 | 0.8617 | 1.433 | 128.9 | 0.6066 | 0.5289 | 5.11 | 77.88 | 3.971 |
+| typical_passives_slow | -20.0 | 1.4 | 0.6708 | 1.349 | 125.6 | 0.8345 | 0.3058 | 4.28 | 79.46 | 3.287 |
+| typical_passives_slow | -20.0 | 1.6 | 0.7292 | 1.485 | 125.8 | 0.7296 | 0.4207 | 4.16 | 78.78 | 3.788 |
+| typical_passives_slow | 85.0 | 1.4 | 0.5422 (budget) | 1.269 | 124.6 | 0.9945 | 0.2988 | 4.65 | 79.8 | 3.423 |
+| typical_passives_slow | 85.0 | 1.6 | 0.5907 | 1.397 | 124.8 | 0.865 | 0.4107 | 4.69 | 79.3 | 3.97 |
 
 ## Layout
 

@@ -1125,6 +1125,18 @@ highest peak VCE at 1.6 V is 1.495 V (ss, bcs, -20 C), the least tail VCE 0.291 
 1.4 V, 85 C; 0.301 V at slow_cold), the longest start-up 1.08 ns, the longest bias settling
 6.5 ns, the least helper margin 77.2 deg and the largest power-down current 4.63 uA.
 
+With MR at 110 um and the kick on the Gear method (make crossings on commit 11ff1e0,
+2026-12-20, run beside that commit's CI run, extracted core), 23 of the 24 pair runs ran to their
+end and every row holds at them. The swing misses its 0.55 V budget at two points, ss, wcs,
+1.4 V, 85 C (0.530 V) and tt, wcs, 1.4 V, 85 C (0.542 V); peak VCE at 1.6 V is at most 1.510 V,
+the least tail VCE 0.295 V (0.302 V at slow_cold), the longest bias settling 6.38 ns and the
+least helper margin 77.2 deg. The pair run at ss with bcs passives and HBTs, 1.6 V, 85 C stopped
+at 1.22 ns on a timestep too small in core HBT X94, the saturation of section The cores
+saturated at fast process, 1.6 V, -20 C at a point where VB is highest. A hand copy of its deck
+with the Gear method ran to its end: swing 0.840 V, peak VCE 1.443 V, tail VCE 0.522 V,
+start-up 0.68 ns, locked phase 0.015 deg. The failed run stands in signoff/pending
+(crossing_saturation).
+
 ## The loop testbench lost a printed value
 
 In `make crossings` the loop testbench failed at fast_passives_slow, 85 C, 1.4 V with no tail
@@ -1151,6 +1163,13 @@ gmin at 1e-11 S (run on the working tree after commit 11a2f48, the same day; sec
 sample stopped under the trapezoidal rule) gives peak VCE between 1.463 and 1.503 V, every seed
 under the 1.55 V budget, with the swing between 0.94 and 1.08 V and the locked phase at most
 0.152 deg.
+
+With MR at 110 um and the kick on the Gear method, the same two runs (their signoff sim
+commands with -j, commit 11ff1e0, 2026-12-20, extracted core) ran every seed to its end. At
+slow_cold the swing lies between 0.582 and 0.726 V, every seed over the 0.55 V budget, the
+locked phase is at most 0.141 deg and the tail VCE at least 0.297 V (0.277 V instantaneous). At
+fast process, 1.6 V, -20 C peak VCE lies between 1.447 and 1.500 V, every seed under the 1.55 V
+budget, with the swing between 0.90 and 1.07 V and the locked phase at most 0.126 deg.
 
 The CI run on a clean clone of commit 75d371d, with the model testbench's injection run at
 0.2 ps, took 1,316 s and 119.7 CPU-minutes on 8 cores (2026-12-20), about six minutes of it
@@ -1244,3 +1263,13 @@ about 2 % under what the drawn ratio of MR to MD gives.
 MR was then drawn as 12 fingers of 10 um, as MD is, and the tail current at tt rose from 2.79
 to 2.92 mA (bias testbench, `signoff sim signoff/tiamesh.toml bias --corner tt`, 2026-12-20).
 It is now 11 fingers (section The cores saturated at fast process, 1.6 V, -20 C).
+
+## CI time with the supply term
+
+The pair runs of `make crossings` on commit 4d886e2 (2026-12-20, extracted core) were cut short
+by hand, keeping the 0.8 ns window at the new end: at 3.1 ns the window's drift reaches 1.05 %
+at slow_cold, 1.4 V, -20 C and at 3.0 ns 1.20 %, against the 1 % bound, so the pair testbench
+still ends at 3.5 ns. The CI run of commit 11ff1e0 took 2,136 s and 150.3 CPU-minutes on 8 cores
+while `make crossings` ran beside it with up to four simulations, so neither figure is the CI's
+own; the last CI run without other load (commit 75d371d) took 119.7 CPU-minutes. CI stays over
+its 100 CPU-minute budget (signoff/pending, ci_time).

@@ -858,7 +858,7 @@ extracted core, ideal currents in the core's netlist, trapezoidal rule):
 | MR 110 um (one finger fewer) | 0.564 | 0.988 | 1.475 |
 
 The Gear method runs through it but moves the locked phase by 17 to 60 % at tt and slow 85 C,
-which the model's ratio row reads. MR is now 110 um: the cores stay 0.56 V from saturation at
+which the model's ratio row reads. MR is now 110 um: the base-collector peak falls to 0.56 V at
 the fast, cold end, and the swing at slow process, 1.4 V, 85 C falls from 0.588 to 0.530 V
 (hand run of the same kind), under the 0.55 V budget and over the 0.5 V row. A tail current
 that falls as the supply rises would serve both ends; it is not built.
@@ -1116,8 +1116,8 @@ miss at ten points: the swing under 0.55 V at the six points above and at ss, wc
 -20 C (0.549 V), and peak VCE over 1.55 V at 1.6 V with bcs HBTs at ss, -20 C (1.562 V) and
 85 C (1.561 V) and at tt, -20 C (1.553 V). The datasheet holds the whole table.
 
-With the larger tail current and the supply term in the base bias (section A supply term in the
-base bias), every row and both budgets hold at all 24 points (make crossings on commit 4d886e2,
+With the larger tail current (MR then 8 fingers of 15 um) and the supply term in the base bias
+(section A supply term in the base bias), every row and both budgets held at all 24 points (make crossings on commit 4d886e2,
 2026-12-20, extracted core; the four bias points of fast_passives_slow were rerun on commit
 11a2f48, because the loop testbench read no tail current at 85 C, 1.4 V, section The loop
 testbench lost a printed value). The smallest swing is 0.559 V (ss, wcs, 1.4 V, 85 C), the

@@ -67,9 +67,9 @@ corners, and the layout. In short, from `.ci/run` on a clean clone of commit 11f
 - The sequencer passes its self-checking testbench in Icarus and Verilator with no failure and
   its reset test with no unknown output, and routes through the stock OpenROAD flow with no
   violation, 7.328 ns of setup slack and 0.137 ns of hold slack.
-- The CI run took 35.6 minutes and 150.3 CPU-minutes on 8 cores with make crossings running
-  beside it, so both figures read high; the last CI run without other load (commit 75d371d) took
-  21.9 minutes and 119.7 CPU-minutes, over the 100 CPU-minutes of its budget (signoff/pending).
+- `.ci/run` on a clean clone of commit 22eb3be, whose design and testbenches are those of
+  11ff1e0, took 25.2 minutes and 134.9 CPU-minutes on 8 cores with nothing else running, over
+  the 100 CPU-minutes of its budget (signoff/pending), and ended with the same verdicts.
 
 The swing is proportional to the tail current, and the swing per unit of current differs by a
 factor of two between slow HBTs at 85 C and fast ones at -20 C. The smallest swing is at 1.4 V,

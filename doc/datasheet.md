@@ -44,7 +44,8 @@ swing at 1.4 V, and the base bias has a supply term: VB, and with it each elemen
 node, rises about 0.5 V per volt of VCC, so peak VCE at 1.6 V stays about 0.1 V lower than a
 fixed VB would leave it. This departs from the specification's description of the generator,
 VB at one Vbe plus 0.3 V: that holds at 1.4 V and slow, -20 C, where the generator keeps the
-tails out of saturation, and VB is up to about 0.17 V higher at 1.6 V (bias testbench, vb_v).
+tails out of saturation, and VB is up to about 0.17 V higher at 1.6 V (DC runs of the generator
+alone, design notes, A supply term in the base bias).
 
 ## Pins
 
@@ -248,6 +249,7 @@ These rows of the specification and its own rows stay open, each with its best f
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| Locked phase over the closed form, +-1 %, tt | 0.7 to 1.3 | 0.415 (CI run); 0.467 with Z0 35 ohm, the best of three recorded attempts | the join of the lossy lumped lines takes about half the phase that the closed form's ideal stubs give (design notes, Closed form on the tank detune: three attempts) |
+| Locked phase over the closed form, +-1 %, tt | 0.7 to 1.3 | 0.460 (CI run); 0.467 with Z0 35 ohm, the best of three recorded attempts on the former tail current | the join of the lossy lumped lines takes about half the phase that the closed form's ideal stubs give (design notes, Closed form on the tank detune: three attempts) |
 | The schematic view | every row | f0 143.7 GHz, swing 0.280 V on the schematic | the schematic has no wire loads now that the core is drawn, and every row is judged on the extracted core |
-| CI time | 100 CPU-minutes | 119.7 CPU-minutes (CI run) | the pair testbench runs to 3.5 ns for its settled window, and the coupling testbench runs each element alone at both signs and the former line-scaled detune beside the tank detune |
+| Crossed corner ss, bcs, 1.6 V, 85 C | every row | the pair run stops on a timestep too small; swing 0.840 V and peak VCE 1.443 V with the Gear method | the cores saturate at the collector trough at 1.6 V with fast HBTs (design notes, The cores saturated at fast process, 1.6 V, -20 C) |
+| CI time | 100 CPU-minutes | 134.9 CPU-minutes (CI run of commit 22eb3be) | the pair testbench runs to 3.5 ns for its settled window, and the wake-up and the coupling testbench run long transients at every corner |

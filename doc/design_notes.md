@@ -1271,5 +1271,8 @@ by hand, keeping the 0.8 ns window at the new end: at 3.1 ns the window's drift 
 at slow_cold, 1.4 V, -20 C and at 3.0 ns 1.20 %, against the 1 % bound, so the pair testbench
 still ends at 3.5 ns. The CI run of commit 11ff1e0 took 2,136 s and 150.3 CPU-minutes on 8 cores
 while `make crossings` ran beside it with up to four simulations, so neither figure is the CI's
-own; the last CI run without other load (commit 75d371d) took 119.7 CPU-minutes. CI stays over
-its 100 CPU-minute budget (signoff/pending, ci_time).
+own. The CI run of commit 22eb3be, the same design and testbenches with nothing else running,
+took 1,510 s and 134.9 CPU-minutes (119.7 before the larger tail current). Between each run's
+start and end the pair testbench took about 53 minutes over 29 runs, the wake-up 26 over 4, the
+coupling testbench 22 over 3, the model 10 over 3 and the kick 7 over 3. CI stays over its 100
+CPU-minute budget (signoff/pending, ci_time).

@@ -18,7 +18,7 @@ T {forty times MSINK: clears kick within a few hundred ps} 600 420 0 0 0.15 0.15
 T {minimum size, only holds pgate at VCC in power-down} -380 -340 0 0 0.15 0.15 {}
 T {unit device, 100 uA; 0.3 um keeps pgate light} -60 -500 0 0 0.15 0.15 {}
 T {about 20 mV drop at 100 uA, tt} -60 -200 0 0 0.15 0.15 {}
-T {110 um in eleven 10 um fingers, as MD's, the lv model's widest: about 270 uA into QR, 2.7 mA a tail. The swing follows the tail current, so this sets 0.53 V at slow HBTs, 85 C, 1.4 V; more drives the cores at fast process, 1.6 V, -20 C into saturation, where the HBT model stalls the solver} 240 -500 0 0 0.15 0.15 {}
+T {110 um in eleven 10 um fingers, as MD's, the lv model's widest: 1.17 times the former 94 um's current, 2.68 mA a tail at tt in the bias testbench. The swing follows the tail current, so this sets 0.53 V at slow HBTs, 85 C, 1.4 V; more drives the cores at fast process, 1.6 V, -20 C into saturation, where the HBT model stalls the solver} 240 -500 0 0 0.15 0.15 {}
 T {minimum size, holds the reference node low in power-down} 240 -200 0 0 0.15 0.15 {}
 T {reference instance, same size, current and emitter switch as each tail instance} 240 -50 0 0 0.15 0.15 {}
 T {PMOS follower: the reference node sits one Vbe less a VSG above VSS, about 0.35 V, so QR and the tails share their VCE and the node stays far below VCC at slow_cold} 500 -500 0 0 0.15 0.15 {}

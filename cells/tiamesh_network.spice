@@ -42,9 +42,10 @@ Xb2 b1 fb vss tiamesh_line_section z={zf} theta={phi_base/2} w0={w0} q={q} scale
 * the core side of the join, so both elements and both stubs stay equal: A's for a positive
 * detune, which makes B the faster, and B's for a negative one. tank_c_a and tank_c_b are each
 * tank's equivalent capacitance at one collector, so that a load of
-* tank_c ((1 + |detune|)^2 - 1) moves that element by exactly the detune. Their defaults are
-* the values found at typical, and every testbench sets them from its own corner's resonance
-* search. line_scale_b scales all of B's lines, the former detune, and stays 1 outside the
+* tank_c ((1 + |detune|)^2 - 1) moves that element by exactly the detune. The 50 fF defaults
+* are below the tank that the search finds (about 66 fF at typical), so a deck that keeps them
+* realises less than the set detune. Every testbench sets them from its own corner's search.
+* line_scale_b scales all of B's lines, the former detune, and stays 1 outside the
 * coupling testbench.
 * The taps of A+ and B+ are joined, and so are those of A- and B-, through rtap. The coupling
 * testbench raises rtap to open the taps.

@@ -30,7 +30,7 @@ leaves a small phase error.
 | VCC | supply | 1.4 to 1.6 V | oscillator and bias supply |
 | VDD | supply | same rail as VCC | sequencer and interface cells |
 | VSS | ground | 0 V | |
-| IREF | input | 100 uA drawn out of the pin | reference current, taken by the chip's NMOS reference |
+| IREF | input | 100 uA drawn out of the pin | reference current, taken by the chip's NMOS reference. Every figure is at 100 uA. The swing scales with IREF, so IREF must not fall below 100 uA |
 | PD | input | CMOS | power-down, active high, asynchronous. PD must be high while VCC and VDD rise, because the sequencer has no power-on reset |
 | CLK | input | CMOS, 100 MHz | reference clock; it may keep running in power-down |
 | READY | output | CMOS | high once both elements oscillate, locked |

@@ -54,7 +54,7 @@ alone, design notes, A supply term in the base bias).
 | VCC | supply | 1.4 to 1.6 V | oscillator and bias supply |
 | VDD | supply | same rail as VCC | sequencer and interface cells |
 | VSS | ground | 0 V | |
-| IREF | input | 100 uA drawn out of the pin | reference current, taken by the chip's NMOS reference |
+| IREF | input | 100 uA drawn out of the pin | reference current, taken by the chip's NMOS reference. Every figure is at 100 uA. The swing scales with IREF, so IREF must not fall below 100 uA |
 | PD | input | CMOS | power-down, active high, asynchronous |
 | CLK | input | CMOS, 100 MHz | reference clock, which may keep running in power-down |
 | READY | output | CMOS | high once both elements oscillate and are locked |
@@ -65,7 +65,7 @@ alone, design notes, A supply term in the base bias).
 |---|---|---|---|---|
 | Supply VCC = VDD | 1.4 | 1.5 | 1.6 | V |
 | Temperature | -20 | 27 | 85 | C |
-| IREF, drawn out of the pin | | 100 | | uA |
+| IREF, drawn out of the pin | 100 | 100 | | uA |
 | CLK frequency | | 100 | | MHz |
 
 The corners are tt (typical process, 1.5 V, 27 C), slow_cold (slow MOS, resistors, capacitors
@@ -75,8 +75,9 @@ both temperature ends of every corner, and the swing at slow process, 1.4 V, 85 
 ## Power-up and power-down
 
 PD must be high while VCC and VDD rise, because no flip-flop of the sequencer has a power-on
-reset. While PD is high the clock is stopped at the pin by the kit's clock gate, the bias and
-both tails are off, and the macro draws only leakage with CLK running.
+reset. While PD is high the clock gate holds the sequencer's flip-flops, and the bias and both
+tails are off. With CLK running, the CLK input cell and the clock gate still switch, so the
+power-down current is not leakage alone, and stopping CLK lowers it.
 
 When PD falls, bias_en rises at once and the bias settles. The clock gate opens at the next low
 phase of CLK, two flip-flops on the gated clock release core_en, which switches on both tails,
